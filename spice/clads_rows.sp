@@ -15,7 +15,7 @@ XNW1 WL REF_N stack3 VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 ; refresh word lines f
 XNW2 stack3 sel_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
 
 * VVSS DRIVER
-XPV1 sel sel_n VDDP VDDP sg13_lv_pmos w=3u l=0.13u ng=2 ; 24 um pull-down gate
+XPV1 sel sel_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u   ; slow VVSS fall, less kick into QB of the row
 XNV1 sel sel_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XPV2 VVSS sel VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2    ; on VDD, so VVSS goes high when VDDP collapses
 XNV2 VVSS sel VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12  ; 16 read currents (up to 2.2 mA at ff) at about 50 mV

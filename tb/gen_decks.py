@@ -163,7 +163,7 @@ def deck(title, cycles, state, measures, saves, raw=None, inverted=False, stop=N
 
     text += "\n* INITIAL STATE\n" + ic_lines(state, inverted) + extra_ic
 
-    text += "\n* ANALYSIS\n.options method=gear reltol=1e-4\n"
+    text += "\n* ANALYSIS\n.options method=gear gminsteps=0\n"
     text += save_lines(saves)
 
     if measures:
@@ -350,7 +350,13 @@ def wake_bench():
     preset(state, FAR_WORD, (1, 0, 1, 0))
     cycles = [Cycle("sleep", release=True), Cycle("read", FAR_WORD), Cycle("idle")]
     release = HALF + SLEEP_LAUNCH
-    extra = ".ic v(xcore.vddp)=0 v(q0)=0 v(q1)={vdd} v(q2)=0 v(q3)={vdd}\n"
+    # The pins show the inverse of the stored word: each output latch is preset, not only its pin,
+    # or the latch drives the pin back to its own state at once.
+    inverse = [1 - value for value in word_data(state, FAR_WORD)]
+    extra = ".ic v(xcore.vddp)=0"
+    for bit, value in enumerate(inverse):
+        extra += f" v(q{bit})={level(value, False)} v(xcore.xsense.xbit{bit}.store)={level(value, False)}"
+    extra += "\n"
     measures = ""
     names = []
     for bit, value in enumerate((1, 0, 1, 0)):
