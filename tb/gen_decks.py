@@ -163,7 +163,7 @@ def deck(title, cycles, state, measures, saves, raw=None, inverted=False, stop=N
 
     text += "\n* INITIAL STATE\n" + ic_lines(state, inverted) + extra_ic
 
-    text += "\n* ANALYSIS\n.options method=gear gminsteps=0\n"
+    text += "\n* ANALYSIS\n.options method=gear gminsteps=0 rshunt=1e12\n"
     text += save_lines(saves)
 
     if measures:
@@ -222,7 +222,9 @@ def pattern_bench():
     cycles += [Cycle("read", word) for word in range(64)]
     cycles += [Cycle("idle")]
     saves = pin_saves() + ["v(pattern_marker)"] + storage_nodes()
-    text = deck("pattern bench", cycles, state, "", saves, raw="pattern.raw", inverted=True)
+    # A 0.25 ns step limit keeps the 1.3 us run near 25 minutes; edges still get short steps.
+    text = deck("pattern bench", cycles, state, "", saves, raw="pattern.raw", inverted=True,
+                step=0.25)
     return text, schedule(cycles, state, inverted=True)
 
 
