@@ -87,7 +87,10 @@ Pattern run over its time limit
    With a 0.1 ns step limit the pattern run needed more than 42 CPU minutes at tt with eight
    other runs on the machine, and signoff stopped it at its 45-minute limit. Its step limit is
    now 0.25 ns. On the read bench the coarser step moved the access time by 1% and cut the
-   transient time by a fifth. The timing benches keep 0.1 ns (wake 0.05 ns).
+   transient time by a fifth. The timing benches keep 0.1 ns (wake 0.05 ns). With eight runs on
+   the machine a pattern run still takes 35 to 48 minutes (CI run), about 11 us per device and
+   Newton iteration against the 5.4 us planned, so the bench's time-out is 90 minutes and the
+   miss stays on the pending list.
 
 Wake bench passed a read that never happened
    The wake bench preset only the Q pins to the inverse of the stored word. The output latch

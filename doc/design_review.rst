@@ -34,7 +34,8 @@ built yet is listed in the pending list of the sign-off configuration.
        point), ``write.ref_gap_ns``. Met at every corner. The column bench gives 5.5% (tt), 5.8% (ss), 4.4% (ff), 5.6%
        (sf) and 4.7% (fs) with no wrong bit. The pattern bench gives 5.6% (tt), 4.4% (ff), 5.7%
        (sf) and 4.8% (fs). The REF gap is 0.23 ns (ff) to 0.38 ns (ss). Before the VVSS fix of
-       the design notes the column bench showed 9.9% at tt.
+       the design notes the column bench showed 9.9% at tt. The pattern at ss gives 5.9% (CI
+       run).
    * - R2
      - critical
      - Read data inverted: a discharged BL turned into a 1 at the pin, and a swapped WWLA/WWLB
@@ -42,8 +43,9 @@ built yet is listed in the pending list of the sign-off configuration.
      - Q is the data node and the sense path has an even number of inversions from BL to the
        pin.
      - ``pattern`` compares pins with the written data and prints ``flips``; ``read`` uses
-       different data on each bit. Pattern 0 reads 256 of 256 bits and flips 256 cells at tt, ff, sf and fs. The
-       read bench reads 1010 after 0101 on the far word.
+       different data on each bit. Pattern 0 reads 256 of 256 bits and flips 256 cells at
+       every corner, and pattern 1 does at tt (CI run). The read bench reads 1010 after 0101 on
+       the far word.
    * - R3
      - critical
      - A clock running at 100 MHz in sleep draws about 35 uA in the sequencer's registers at ff,
@@ -90,8 +92,8 @@ built yet is listed in the pending list of the sign-off configuration.
      - Pattern bench limited to 45 minutes, wake and sleep within 200 ns, faults on short
        benches, an explicit maximum step.
      - CPU times in the README. Missed. A pattern run takes 35 to 40 minutes while eight runs share the machine, not the
-       20 minutes planned, so its time-out is 90 minutes and CI takes longer than its 35-minute
-       aim. The README lists the times. Listed as pending.
+       20 minutes planned (48 minutes at ss in CI), so its time-out is 90 minutes. The whole CI
+       run took 48 minutes against its 35-minute aim. Listed as pending.
    * - S1
      - serious
      - A SLEEP release launched from a rising edge is sampled at the next falling edge, so the

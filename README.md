@@ -67,16 +67,17 @@ so rows that the specification sets on the extracted array are met on the schema
 
 The runs are `signoff sim signoff/clads.toml BENCH --corner CORNER` of the committed benches
 (patterns other than tt with `--at pattern=0`), each on one core while seven other runs shared
-the machine. Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs
+the machine, and the `signoff run` of CI on a clean clone, which gave the same figures and
+the pattern runs at ss and of pattern 1 at tt. Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs
 1.32 V 125 C.
 
 | row | limit | figure | where | bench |
 |---|---|---|---|---|
-| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | 256 (pattern 0) | tt | pattern |
-| function at every corner, pattern 0 | 256 of 256 | 256 at tt, ff, sf, fs | all | pattern |
+| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | 256 and 256 | tt | pattern |
+| function at every corner, pattern 0 | 256 of 256 | 256 at every corner | all | pattern |
 | read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 2.93 ns at -40 C, 2.79 ns at 125 C | ss | read |
 | write time, WL rise to flipped node within 10% of its rail | at most 1.5 ns | 0.47 ns worst (ss); 0.30 tt, 0.23 ff | all | write |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.7% worst (sf); 5.6 tt, 4.4 ff, 4.8 fs | all | pattern |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.9% worst (ss); 5.6 tt, 4.4 ff, 5.7 sf, 4.8 fs | all | pattern |
 | write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (sigma 4.8 mV) | ss | wnm |
 | sleep release to first correct read data | at most 10 ns | 7.7 ns worst (ss); 6.6 tt, 6.1 ff | all | wake |
 | sleep current, array and gated periphery | at most 25 uA | 8.9 uA | ff | sleep |
@@ -89,7 +90,7 @@ The project's own rows, also held at every corner by the sign-off configuration:
 
 | row | bound | figure | bench |
 |---|---|---|---|
-| cells flipped by the pattern (each starts on the inverse) | 256 | 256 at tt, ff, sf, fs | pattern |
+| cells flipped by the pattern (each starts on the inverse) | 256 | 256 at every corner | pattern |
 | wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | write |
 | gap between refresh and write word lines | at least 0.1 ns | 0.23 ns worst (ff) | write |
 | column half-select, writes of 1 and 0 back to back in one column | at most 10% | 5.8% worst (ss) | column |
@@ -100,14 +101,16 @@ The project's own rows, also held at every corner by the sign-off configuration:
 | storage nodes lost over write, sleep, wake | 0 | 0 at every corner | retention |
 | wrong bits in the first two reads after wake | 0 | 0 at every corner | retention |
 
-Pattern 1 at tt and pattern 0 at ss were first run whole in CI, where their time-out is 90
-minutes; the first attempts here stopped at the old 45-minute limit.
+The whole CI run (`.ci/run` on a clean clone: pytest, then `signoff run` on
+signoff/clads.toml) took 2,898 s on 8 cores and ended SIGNOFF OPEN, every failing item being
+on the pending list. Its six pattern runs took 35 minutes (ff, fs) to 48 minutes (ss, and
+pattern 1 at tt), over the 20 minutes planned, so the pattern bench has a 90-minute time-out.
 
 Time of one run on one core, seven other runs sharing the machine (s):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| pattern | 2280 (pattern 0) | over 2700 | 2105 |
+| pattern | 2280 (pattern 0) | about 2850 (CI) | 2105 |
 | read (one temperature) | about 200 | 649 for two | |
 | write | 219 | 498 | 220 |
 | column | 201 | 337 | 276 |
