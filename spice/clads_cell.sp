@@ -5,7 +5,7 @@
 * LATCH
 XMP1 q qb np1 VDD sg13_lv_pmos w=0.5u l=0.13u     ; restores Q after VVSS coupling
 XMP2 qb q np2 VDD sg13_lv_pmos w=0.5u l=0.13u     ; restores QB when VVSS kicks it through MN6
-XMN1 q qb VSS VSS sg13_lv_nmos w=0.9u l=0.13u     ; 7x the MN6/MN3 stack, held 0 under 5%
+XMN1 q qb VSS VSS sg13_lv_nmos w=0.9u l=0.13u     ; over 7x the MN6/MN3 stack, R1 ratio
 XMN2 qb q VSS VSS sg13_lv_nmos w=0.9u l=0.13u     ; mirror of MN1
 
 * DSPS STACK
