@@ -211,6 +211,14 @@ def pin_saves():
     return ["v(clk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(vdd)"]
 
 
+def nested(function, terms):
+    """max(max(a,b),c) and so on: ngspice's max and min take two arguments."""
+    result = terms[0]
+    for term in terms[1:]:
+        result = f"{function}({result},{term})"
+    return result
+
+
 # BENCHES
 
 def pattern_bench():
@@ -253,9 +261,7 @@ def read_bench():
             names.append(name)
             measures += (f".meas tran {name} trig v(clk) val='vdd/2' rise=1 td={start - 1:.1f}n "
                          f"targ v(q{bit}) val='vdd/2' {edge}=1 td={start:.1f}n\n")
-    worst = names[0]
-    for name in names[1:]:
-        worst = f"max({worst},{name})"
+    worst = nested("max", names)
     measures += f".meas tran access_ns param='1e9*{worst}'\n"
     first, last = 2 * PERIOD, 5 * PERIOD
     measures += f".meas tran read_charge integ i(VDD) from={first:.1f}n to={last:.1f}n\n"
@@ -294,9 +300,7 @@ def write_bench():
                 names.append(name)
                 measures += (f".meas tran {name} trig v({wl}) val='vdd/2' rise=1 td={start:.1f}n "
                              f"targ v({node}) val='{value}' {edge}=1 td={start:.1f}n\n")
-    worst = names[0]
-    for name in names[1:]:
-        worst = f"max({worst},{name})"
+    worst = nested("max", names)
     measures += f".meas tran time_ns param='1e9*{worst}'\n"
 
     # REF against WR_EN, on the array lines: an unselected WL against the selected WWLB
@@ -315,9 +319,7 @@ def write_bench():
                      f"td={start + HALF:.1f}n\n")
         gaps += [f"(wwl_on_{cycle_index}-ref_off_{cycle_index})",
                  f"(ref_on_{cycle_index}-wwl_off_{cycle_index})"]
-    gap = gaps[0]
-    for term in gaps[1:]:
-        gap = f"min({gap},{term})"
+    gap = nested("min", gaps)
     measures += f".meas tran ref_gap_ns param='1e9*{gap}'\n"
 
     saves = pin_saves() + storage_nodes() + [f"v({wl})", "v(xcore.wl0)",
@@ -366,9 +368,7 @@ def wake_bench():
         names.append(f"t_q{bit}")
         measures += (f".meas tran t_q{bit} trig v(slp) val='vdd/2' fall=1 "
                      f"targ v(q{bit}) val='vdd/2' {edge}=1 td={release:.1f}n\n")
-    worst = names[0]
-    for name in names[1:]:
-        worst = f"max({worst},{name})"
+    worst = nested("max", names)
     measures += f".meas tran release_ns param='1e9*{worst}'\n"
     measures += ".meas tran t_vok when v(vok)='vdd/2' rise=1\n"
     measures += (f".meas tran t_edge when v(clk)='vdd/2' rise=1 td={PERIOD - 1:.1f}n\n")
