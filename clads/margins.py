@@ -123,6 +123,11 @@ def write_margin(write, read):
     The node being written high is on x, write is y = W(x) and read is x = R(y). The squares
     lie on the old state's side of the diagonal, where a failed write leaves its lobe, and
     such a lobe gives a negative margin, the side of the largest square inside it.
+
+    With DSPS the pull-up of the written node is cut, so the write curve lies flat on its
+    rail and meets the old state's side only at x = y = 0. The squares then shrink to that
+    one diagonal line, and the margin is defined as the read curve's crossing of the
+    diagonal, the trip point of the inverter that has to follow.
     """
     return -upper_lobe(write, read)
 

@@ -77,8 +77,22 @@ def value_at(waves, name, time_ns):
 
 # SCHEDULE
 
-def cell_name(row, column, which):
-    return f"xcore.xarray.xr{row}c{column}.{which}"
+DEFAULT_CELL_NODE = "xcore.xarray.xr{row}c{column}.{node}"
+
+
+def cell_name(plan, row, column, which):
+    return plan.get("cell_node", DEFAULT_CELL_NODE).format(row=row, column=column, node=which)
+
+
+def cell_wave(waves, plan, row, column, which):
+    """A storage node by its schematic name, or by the flat name of the extracted array, in
+    which the cell's own net xr3c5.q becomes xr3c5_q."""
+    name = cell_name(plan, row, column, which)
+    instance, _, net = name.rpartition(".")
+    for candidate in (name, f"{instance}_{net}"):
+        if f"v({candidate.lower()})" in waves:
+            return node(waves, candidate)
+    raise CheckError(f"the raw file has no v({name.lower()}) and no extracted equivalent")
 
 
 def physical_column(bit, column_select):
@@ -182,7 +196,7 @@ def storage_errors(waves, plan):
     errors = 0
     for row in range(plan["rows"]):
         for column in range(plan["columns"]):
-            seen = node(waves, cell_name(row, column, "q"))[-1] > vdd / 2
+            seen = cell_wave(waves, plan, row, column, "q")[-1] > vdd / 2
             errors += int(seen != bool(final[row][column]))
     return errors
 
@@ -193,7 +207,7 @@ def flips(waves, plan):
     count = 0
     for row in range(plan["rows"]):
         for column in range(plan["columns"]):
-            wave = node(waves, cell_name(row, column, "q"))
+            wave = cell_wave(waves, plan, row, column, "q")
             count += int((wave[0] > vdd / 2) != (wave[-1] > vdd / 2))
     return count
 
@@ -205,8 +219,8 @@ def excursion_pct(waves, plan):
     spans, _ = segments(plan)
     worst = 0.0
     for (row, column), intervals in spans.items():
-        q = node(waves, cell_name(row, column, "q"))
-        qb = node(waves, cell_name(row, column, "qb"))
+        q = cell_wave(waves, plan, row, column, "q")
+        qb = cell_wave(waves, plan, row, column, "qb")
         for start, stop, value in intervals:
             inside = (time_ns >= start) & (time_ns <= stop)
             if not np.any(inside):
@@ -216,6 +230,44 @@ def excursion_pct(waves, plan):
             distance = max(np.max(np.abs(q[inside] - rail_q)), np.max(np.abs(qb[inside] - rail_qb)))
             worst = max(worst, float(distance))
     return 100.0 * worst / vdd
+
+
+def crossings(waves, name, level):
+    """Times and directions (+1 rising, -1 falling) where a pin crosses a level."""
+    time = waves["time"]
+    wave = node(waves, name) - level
+    above = wave > 0
+    result = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        share = wave[index] / (wave[index] - wave[index + 1])
+        crossing = time[index] + share * (time[index + 1] - time[index])
+        result.append((float(crossing) * 1e9, 1 if above[index + 1] else -1))
+    return result
+
+
+def glitches(waves, plan):
+    """Pin transitions after the first read edge that do not go to the current read data.
+
+    The read data of a read holds from its clock edge to the next read's edge, so a pin may
+    change at most once per read, and only towards that read's data.
+    """
+    vdd = supply(waves)
+    reads = sorted(plan["reads"], key=lambda item: item["edge_ns"])
+    if not reads:
+        raise CheckError("the plan has no reads")
+    expected = dict((item["sample_ns"], data) for item, (_, data)
+                    in zip(sorted(plan["reads"], key=lambda item: item["sample_ns"]),
+                           expected_reads(plan)))
+    edges = [item["edge_ns"] for item in reads]
+    count = 0
+    for bit in range(plan["bits"]):
+        for time_ns, direction in crossings(waves, f"q{bit}", vdd / 2):
+            if time_ns < edges[0]:
+                continue
+            current = reads[int(np.searchsorted(edges, time_ns, side="right")) - 1]
+            target = expected[current["sample_ns"]][bit]
+            count += int(direction != (1 if target else -1))
+    return count
 
 
 # BENCHES
@@ -239,10 +291,19 @@ def report(bench, run_dir):
         errors, _ = pin_errors(waves, plan)
         figures["half_select_pct"] = excursion_pct(waves, plan)
         figures["errors"] = errors + storage_errors(waves, plan)
+    elif bench == "slowclk":
+        errors, _ = pin_errors(waves, plan)
+        figures["half_select_pct"] = excursion_pct(waves, plan)
+        figures["errors"] = errors + storage_errors(waves, plan)
+    elif bench == "read":
+        errors, _ = pin_errors(waves, plan)
+        figures["errors"] = errors
+        figures["glitches"] = glitches(waves, plan)
     elif bench == "retention":
         errors, _ = pin_errors(waves, plan)
         figures["bits_lost"] = storage_errors(waves, plan)
         figures["read_errors"] = errors
+        figures["half_select_pct"] = excursion_pct(waves, plan)
     else:
         raise CheckError(f"no storage checks are defined for the bench {bench}")
     return figures

@@ -1,9 +1,9 @@
 * clads_rows
 
-.subckt clads_row_driver LOW HIGH REF_N WL VVSS VDD VDDP VSS
+.subckt clads_row_driver LOW HIGH REF_N REF WL VVSS VDD VDDP VSS
 
 * ROW DECODE
-XPS1 sel_n LOW VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ; restores VVSS before the refresh phase
+XPS1 sel_n LOW VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ; deselects fast, so WL and VVSS return promptly
 XPS2 sel_n HIGH VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 XNS1 sel_n LOW stack1 VSS sg13_lv_nmos w=1.2u l=0.13u  ; gated input at the output end
 XNS2 stack1 HIGH VSS VSS sg13_lv_nmos w=1.2u l=0.13u
@@ -15,16 +15,20 @@ XNW1 WL REF_N stack3 VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 ; refresh word lines f
 XNW2 stack3 sel_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
 
 * VVSS DRIVER
-XPV1 sel sel_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u   ; slow VVSS fall, less kick into QB of the row
+* VVSS follows the row select only outside the refresh, so the addressed row, whose select
+* settles during the refresh, keeps its VVSS at VDD until the refresh ends.
+XPV1 sel sel_n pv VDDP sg13_lv_pmos w=1.2u l=0.13u     ; series pair as slow as the former 0.6 um, less kick into QB
+XPV3 pv REF VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 XNV1 sel sel_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XNV3 sel REF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPV2 VVSS sel VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2    ; on VDD, so VVSS goes high when VDDP collapses
 XNV2 VVSS sel VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12  ; 16 read currents (up to 2.2 mA at ff) at about 50 mV
 .ends
 
-.subckt clads_rows RA0 RA1 RA2 RA3 WL_EN REF
+.subckt clads_rows RA0 RA1 RA2 RA3 WL_EN STOP REF
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VVSS0 VVSS1 VVSS2 VVSS3 VVSS4 VVSS5 VVSS6 VVSS7 VVSS8 VVSS9 VVSS10 VVSS11 VVSS12 VVSS13 VVSS14 VVSS15
-+ VDD VDDP VSS
++ EN_D LOW0 LOW1 LOW2 LOW3 HIGH0 HIGH1 HIGH2 HIGH3 REF_N HOLD VDD VDDP VSS
 
 * INPUT BUFFERS
 XPA0A addr0_n RA0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
@@ -49,103 +53,100 @@ XNEA en_n WL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPEB en en_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XNEB en en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-XPRA ref_a REF VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNRA ref_a REF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPRB ref_b ref_a VDDP VDDP sg13_lv_pmos w=4u l=0.13u ng=2 ; refresh NAND and delay line
-XNRB ref_b ref_a VSS VSS sg13_lv_nmos w=2u l=0.13u
+XPSA stop_n STOP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ; enable gate input
+XNSA stop_n STOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* REFRESH RISE DELAY
-* The refresh word lines rise late so that the VVSS of the row just read is back at VDD
-* first, and fall through the direct input of the NAND below.
-XPRD1 ref_d1 ref_b VDDP VDDP sg13_lv_pmos w=0.6u l=0.26u
-XNRD1 ref_d1 ref_b VSS VSS sg13_lv_nmos w=0.3u l=0.26u
-XPRD2 ref_d2 ref_d1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.26u
-XNRD2 ref_d2 ref_d1 VSS VSS sg13_lv_nmos w=0.3u l=0.26u
-XPRD3 ref_d3 ref_d2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.26u
-XNRD3 ref_d3 ref_d2 VSS VSS sg13_lv_nmos w=0.3u l=0.26u
-XPRD4 ref_d4 ref_d3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.26u
-XNRD4 ref_d4 ref_d3 VSS VSS sg13_lv_nmos w=0.3u l=0.26u
-XPRD5 ref_d5 ref_d4 VDDP VDDP sg13_lv_pmos w=0.6u l=0.26u
-XNRD5 ref_d5 ref_d4 VSS VSS sg13_lv_nmos w=0.3u l=0.26u
-XPRD6 ref_late ref_d5 VDDP VDDP sg13_lv_pmos w=0.6u l=0.26u
-XNRD6 ref_late ref_d5 VSS VSS sg13_lv_nmos w=0.3u l=0.26u
+* REFRESH DRIVERS
+XPRA ref_a REF VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XNRA ref_a REF VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPRB ref_b ref_a VDDP VDDP sg13_lv_pmos w=3u l=0.13u ng=2
+XNRB ref_b ref_a VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XPRC REF_N ref_b VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=4    ; 16 word-line drivers, about 90 fF
+XNRC REF_N ref_b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 
-XPRC ref_n ref_b VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=4    ; 16 word-line drivers, about 90 fF
-XPRE ref_n ref_late VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2
-XNRC ref_n ref_b ref_s VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XNRE ref_s ref_late VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+* VVSS HOLD
+* Every VVSS is held at VDD through the refresh, and from STOP on, which ends the BL
+* discharge of a read two stages after the replica event, well before the word line falls.
+XPHA hold_s REF VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XPHB hold_n STOP hold_s VDDP sg13_lv_pmos w=2u l=0.13u
+XNHA hold_n REF VSS VSS sg13_lv_nmos w=1u l=0.13u
+XNHB hold_n STOP VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPHC HOLD hold_n VDDP VDDP sg13_lv_pmos w=6u l=0.13u ng=3    ; 16 VVSS gates, about 60 fF
+XNHC HOLD hold_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 
 * PREDECODE RA1 RA0 AND ENABLE
 XPL0A low0_n addr1_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL0B low0_n addr0_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL0E low0_n en_d VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL0E low0_n en_d low0_t VSS sg13_lv_nmos w=0.9u l=0.13u
+XPL0E low0_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNL0E low0_n EN_D low0_t VSS sg13_lv_nmos w=0.9u l=0.13u
 XNL0A low0_t addr1_n low0_s VSS sg13_lv_nmos w=0.9u l=0.13u
 XNL0B low0_s addr0_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-XPL0C low0 low0_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 row NAND inputs + 16-row wire
-XNL0C low0 low0_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPL0C LOW0 low0_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 row NAND inputs + 16-row wire
+XNL0C LOW0 low0_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPL1A low1_n addr1_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL1B low1_n addr0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL1E low1_n en_d VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL1E low1_n en_d low1_t VSS sg13_lv_nmos w=0.9u l=0.13u
+XPL1E low1_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNL1E low1_n EN_D low1_t VSS sg13_lv_nmos w=0.9u l=0.13u
 XNL1A low1_t addr1_n low1_s VSS sg13_lv_nmos w=0.9u l=0.13u
 XNL1B low1_s addr0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-XPL1C low1 low1_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
-XNL1C low1 low1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPL1C LOW1 low1_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XNL1C LOW1 low1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPL2A low2_n addr1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL2B low2_n addr0_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL2E low2_n en_d VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL2E low2_n en_d low2_t VSS sg13_lv_nmos w=0.9u l=0.13u
+XPL2E low2_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNL2E low2_n EN_D low2_t VSS sg13_lv_nmos w=0.9u l=0.13u
 XNL2A low2_t addr1 low2_s VSS sg13_lv_nmos w=0.9u l=0.13u
 XNL2B low2_s addr0_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-XPL2C low2 low2_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
-XNL2C low2 low2_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPL2C LOW2 low2_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XNL2C LOW2 low2_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPL3A low3_n addr1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL3B low3_n addr0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL3E low3_n en_d VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL3E low3_n en_d low3_t VSS sg13_lv_nmos w=0.9u l=0.13u
+XPL3E low3_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNL3E low3_n EN_D low3_t VSS sg13_lv_nmos w=0.9u l=0.13u
 XNL3A low3_t addr1 low3_s VSS sg13_lv_nmos w=0.9u l=0.13u
 XNL3B low3_s addr0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-XPL3C low3 low3_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
-XNL3C low3 low3_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPL3C LOW3 low3_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XNL3C LOW3 low3_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * PREDECODE RA3 RA2
 XPH0A high0_n addr3_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPH0B high0_n addr2_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNH0A high0_n addr3_n high0_s VSS sg13_lv_nmos w=0.6u l=0.13u
 XNH0B high0_s addr2_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPH0C high0 high0_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 row NAND inputs + 16-row wire
-XNH0C high0 high0_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPH0C HIGH0 high0_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 row NAND inputs + 16-row wire
+XNH0C HIGH0 high0_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPH1A high1_n addr3_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPH1B high1_n addr2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNH1A high1_n addr3_n high1_s VSS sg13_lv_nmos w=0.6u l=0.13u
 XNH1B high1_s addr2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPH1C high1 high1_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
-XNH1C high1 high1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPH1C HIGH1 high1_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XNH1C HIGH1 high1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPH2A high2_n addr3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPH2B high2_n addr2_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNH2A high2_n addr3 high2_s VSS sg13_lv_nmos w=0.6u l=0.13u
 XNH2B high2_s addr2_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPH2C high2 high2_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
-XNH2C high2 high2_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPH2C HIGH2 high2_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XNH2C HIGH2 high2_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPH3A high3_n addr3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPH3B high3_n addr2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNH3A high3_n addr3 high3_s VSS sg13_lv_nmos w=0.6u l=0.13u
 XNH3B high3_s addr2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPH3C high3 high3_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
-XNH3C high3 high3_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPH3C HIGH3 high3_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XNH3C HIGH3 high3_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * ENABLE TRACKING
 * A copy of the RA3 RA2 predecode path (NAND2, inverter, four row NAND loads) delays the
-* rise of WL_EN, then a delay line with an RC stage covers the 0.1 ns by which RA trails
-* WL_EN at the pins.
-* The fall takes the short path through the output NAND, so word lines drop promptly.
+* rise of WL_EN, then a delay line of long-channel inverters covers the register delay by
+* which RA trails WL_EN (about 0.2 ns at ss). The rows tolerate a lag of about 0.55 ns at tt.
+* Both scale with the corner like the flops.
+* The fall takes the short path through the enable gate, so word lines drop promptly, and
+* STOP from the timing block ends the word line of a read or a write there too.
 XPTA track_n en VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPTB track_n VDDP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNTA track_n en track_s VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -157,37 +158,37 @@ XCT2 VDDP track VDDP VDDP sg13_lv_pmos w=4.8u l=0.13u ng=4 ; four row NAND input
 
 XPD1 delay1 track VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XND1 delay1 track VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD2 delay2 delay1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XND2 delay2 delay1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XRD delay2 delay2_rc VSS rhigh w=0.5u l=1u          ; fixed RC part of the delay, as the 0.1 ns offset is fixed
-XCD VSS delay2_rc VSS VSS sg13_lv_nmos w=1.5u l=1u
-XPD3 delay3 delay2_rc VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XND3 delay3 delay2_rc VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD2 delay2 delay1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u ; about 90 ps a stage at tt
+XND2 delay2 delay1 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPD3 delay3 delay2 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XND3 delay3 delay2 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
 XPD4 delay4 delay3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XND4 delay4 delay3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 XPG1 gate_n en VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XPG2 gate_n delay4 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNG1 gate_n delay4 gate_s VSS sg13_lv_nmos w=1u l=0.13u
-XNG2 gate_s en VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPG3 en_d gate_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 predecode NAND inputs
-XNG3 en_d gate_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPG3 gate_n stop_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XNG1 gate_n delay4 gate_s VSS sg13_lv_nmos w=1.5u l=0.13u
+XNG2 gate_s stop_n gate_t VSS sg13_lv_nmos w=1.5u l=0.13u
+XNG3 gate_t en VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XPG4 EN_D gate_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 predecode NAND inputs + replica decode
+XNG4 EN_D gate_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * ROWS
-Xrow0 low0 high0 ref_n WL0 VVSS0 VDD VDDP VSS clads_row_driver
-Xrow1 low1 high0 ref_n WL1 VVSS1 VDD VDDP VSS clads_row_driver
-Xrow2 low2 high0 ref_n WL2 VVSS2 VDD VDDP VSS clads_row_driver
-Xrow3 low3 high0 ref_n WL3 VVSS3 VDD VDDP VSS clads_row_driver
-Xrow4 low0 high1 ref_n WL4 VVSS4 VDD VDDP VSS clads_row_driver
-Xrow5 low1 high1 ref_n WL5 VVSS5 VDD VDDP VSS clads_row_driver
-Xrow6 low2 high1 ref_n WL6 VVSS6 VDD VDDP VSS clads_row_driver
-Xrow7 low3 high1 ref_n WL7 VVSS7 VDD VDDP VSS clads_row_driver
-Xrow8 low0 high2 ref_n WL8 VVSS8 VDD VDDP VSS clads_row_driver
-Xrow9 low1 high2 ref_n WL9 VVSS9 VDD VDDP VSS clads_row_driver
-Xrow10 low2 high2 ref_n WL10 VVSS10 VDD VDDP VSS clads_row_driver
-Xrow11 low3 high2 ref_n WL11 VVSS11 VDD VDDP VSS clads_row_driver
-Xrow12 low0 high3 ref_n WL12 VVSS12 VDD VDDP VSS clads_row_driver
-Xrow13 low1 high3 ref_n WL13 VVSS13 VDD VDDP VSS clads_row_driver
-Xrow14 low2 high3 ref_n WL14 VVSS14 VDD VDDP VSS clads_row_driver
-Xrow15 low3 high3 ref_n WL15 VVSS15 VDD VDDP VSS clads_row_driver
+Xrow0 LOW0 HIGH0 REF_N HOLD WL0 VVSS0 VDD VDDP VSS clads_row_driver
+Xrow1 LOW1 HIGH0 REF_N HOLD WL1 VVSS1 VDD VDDP VSS clads_row_driver
+Xrow2 LOW2 HIGH0 REF_N HOLD WL2 VVSS2 VDD VDDP VSS clads_row_driver
+Xrow3 LOW3 HIGH0 REF_N HOLD WL3 VVSS3 VDD VDDP VSS clads_row_driver
+Xrow4 LOW0 HIGH1 REF_N HOLD WL4 VVSS4 VDD VDDP VSS clads_row_driver
+Xrow5 LOW1 HIGH1 REF_N HOLD WL5 VVSS5 VDD VDDP VSS clads_row_driver
+Xrow6 LOW2 HIGH1 REF_N HOLD WL6 VVSS6 VDD VDDP VSS clads_row_driver
+Xrow7 LOW3 HIGH1 REF_N HOLD WL7 VVSS7 VDD VDDP VSS clads_row_driver
+Xrow8 LOW0 HIGH2 REF_N HOLD WL8 VVSS8 VDD VDDP VSS clads_row_driver
+Xrow9 LOW1 HIGH2 REF_N HOLD WL9 VVSS9 VDD VDDP VSS clads_row_driver
+Xrow10 LOW2 HIGH2 REF_N HOLD WL10 VVSS10 VDD VDDP VSS clads_row_driver
+Xrow11 LOW3 HIGH2 REF_N HOLD WL11 VVSS11 VDD VDDP VSS clads_row_driver
+Xrow12 LOW0 HIGH3 REF_N HOLD WL12 VVSS12 VDD VDDP VSS clads_row_driver
+Xrow13 LOW1 HIGH3 REF_N HOLD WL13 VVSS13 VDD VDDP VSS clads_row_driver
+Xrow14 LOW2 HIGH3 REF_N HOLD WL14 VVSS14 VDD VDDP VSS clads_row_driver
+Xrow15 LOW3 HIGH3 REF_N HOLD WL15 VVSS15 VDD VDDP VSS clads_row_driver
 .ends clads_rows

@@ -9,6 +9,14 @@ COLUMNS = 16
 # Estimated wire loads in fF, from a cell pitch of about 2.6 um along a row and 1.9 um along a
 # column (42 um rows, 30 um columns) at 0.25 to 0.4 fF/um with neighbour coupling.
 WIRE_FF = {"WL": 12, "VVSS": 14, "WWLA": 10, "WWLB": 10, "BL": 12}
+# Periphery lines at 0.25 fF/um: predecode and refresh lines run the 30 um of the row
+# drivers, column-group lines the 42 um of the array, the timing block's outputs about 40 um.
+PERIPHERY_FF_PER_UM = 0.25
+PREDECODE_UM = 30
+GROUP_UM = 42
+ENABLE_UM = 10
+TIMING_UM = 40
+REPLICA_BL_LENGTHS = 3
 ROW_LINES = ("WL", "VVSS")
 COLUMN_LINES = ("WWLA", "WWLB", "BL")
 
@@ -51,15 +59,54 @@ def array_netlist():
     return text + ".ends clads_array\n"
 
 
+def periphery_lines():
+    """(net, fF, label) for the periphery's long lines, in port order."""
+    lines = [(f"low{index}", per_um(PREDECODE_UM), "predecode, along the row drivers") for index in range(4)]
+    lines += [(f"high{index}", per_um(PREDECODE_UM), "predecode, along the row drivers") for index in range(4)]
+    lines += [("en_d", per_um(ENABLE_UM), "row enable to the predecoders and the replica decode")]
+    lines += [("ref_n", per_um(PREDECODE_UM), "refresh and VVSS hold, along the row drivers"),
+              ("hold", per_um(PREDECODE_UM), "refresh and VVSS hold, along the row drivers")]
+    for name, suffix, label in (("sel", "", "column select"), ("wsel", "_n", "write select"),
+                                ("pdn", "", "BL pull-down"), ("pch", "", "BL precharge")):
+        lines += [(f"{name}{index}{suffix}", per_um(GROUP_UM), f"{label}, across the array")
+                  for index in range(4)]
+    lines += [("precharge", per_um(GROUP_UM), "column-group inputs, across the array"),
+              ("wr_int", per_um(GROUP_UM), "column-group inputs, across the array")]
+    lines += [("dec", per_um(PREDECODE_UM), "replica decode, as a predecode line"),
+              ("replica_wl", WIRE_FF["WL"], "replica word line and VVSS, as an array row"),
+              ("replica_vvss", WIRE_FF["VVSS"], "replica word line and VVSS, as an array row"),
+              ("replica_bl", REPLICA_BL_LENGTHS * WIRE_FF["BL"], "replica BL, three array columns long")]
+    lines += [(name, per_um(TIMING_UM), "timing block outputs to the rows, columns and sense")
+              for name in ("ref", "write", "stop", "capture")]
+    return lines
+
+
 def wires_netlist():
+    periphery = periphery_lines()
     text = BANNER + "\n"
-    text += wrap(f".subckt clads_wires {line_ports()} VSS")
+    text += wrap(f".subckt clads_wires {line_ports()} "
+                 + " ".join(net.upper() for net, _, _ in periphery) + " VSS")
+    text += "\n* ARRAY LINES\n"
+    text += "* Dropped once the array is drawn and extracted.\n"
     for name in ROW_LINES + COLUMN_LINES:
         count = ROWS if name in ROW_LINES else COLUMNS
         text += f"\n* {name} {WIRE_FF[name]} fF each\n"
         for index in range(count):
             text += f"C{name}{index} {name}{index} VSS {WIRE_FF[name]}f\n"
+
+    text += "\n* PERIPHERY LINES\n"
+    text += "* Kept until the periphery is drawn.\n"
+    label = None
+    for net, farads, group in periphery:
+        if group != label:
+            text += f"\n* {group}\n"
+            label = group
+        text += f"C{net.upper()} {net.upper()} VSS {farads:g}f\n"
     return text + ".ends clads_wires\n"
+
+
+def per_um(length):
+    return round(length * PERIPHERY_FF_PER_UM, 1)
 
 
 def main():

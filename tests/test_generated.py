@@ -27,8 +27,8 @@ def test_array_wires_every_cell_once():
     assert "Xr5c9 WL5 VVSS5 WWLA9 WWLB9 BL9 VDD VSS clads_cell" in cells
 
 
-@pytest.mark.parametrize("bench", ["pattern", "read", "write", "column", "wake", "sleep",
-                                   "retention"])
+@pytest.mark.parametrize("bench", ["pattern", "read", "write", "column", "slowclk", "wake",
+                                   "sleep", "retention"])
 def test_decks_match_their_generator(bench):
     generator = load(ROOT / "tb" / "gen_decks.py")
     text, plan = generator.BENCHES[bench]()
@@ -54,12 +54,33 @@ def test_pattern_writes_the_checkerboard_over_its_inverse():
             assert plan["initial"][row][column] != final[row][column]
 
 
-def test_refresh_precedes_every_write_and_never_meets_it():
+def test_inputs_change_once_a_cycle_a_setup_ahead_of_the_edge():
     generator = load(ROOT / "tb" / "gen_decks.py")
-    cycles = [generator.Cycle("idle"), generator.Cycle("write", 5, (1, 0, 1, 0)),
-              generator.Cycle("read", 5), generator.Cycle("write", 6, (0, 0, 0, 0))]
+    cycles = generator.reset_cycles() + [generator.Cycle("write", 5, (1, 0, 1, 0)),
+                                         generator.Cycle("read", 6)]
     events = generator.waveforms(cycles, False)
-    ref = [time for time, value in events["ref"] if value != "0"]
-    assert ref == [5.6, 25.6]
-    write = [time for time, value in events["wr_en"] if value != "0"]
-    assert write == [10.1, 30.1]
+    changes = set()
+    for name in generator.INPUTS:
+        changes |= {time for time, _ in events[name]}
+    release = 10.0 + 5.0 - 0.2
+    assert changes == {0.0, 9.0, 19.0, 29.0, 39.0, release}
+    assert events["wen"][3] == (29.0, "{vdd}") and events["ren"][4] == (39.0, "{vdd}")
+    # word 5 is row 1, column select 1: A0 = 1, A1 = 0, A2 = 1
+    assert [events[f"a{bit}"][3][1] for bit in range(6)] == ["{vdd}", "0", "{vdd}", "0", "0", "0"]
+
+
+def test_read_bench_covers_every_data_history():
+    generator = load(ROOT / "tb" / "gen_decks.py")
+    _, plan = generator.read_bench()
+    state = plan["initial"]
+    words = [[state[read["row"]][4 * bit + read["column"]] for bit in range(4)]
+             for read in plan["reads"]]
+    histories = {(before[bit], after[bit]) for before, after in zip(words, words[1:])
+                 for bit in range(4)}
+    assert histories == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert all(read["row"] in (15, 11) and read["column"] == 3 for read in plan["reads"])
+
+
+def test_slice_matches_its_generator():
+    generator = load(ROOT / "tb" / "gen_slice.py")
+    assert (ROOT / "tb" / "slice.sp").read_text() == generator.deck()

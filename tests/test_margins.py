@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from clads import margins
@@ -69,6 +70,16 @@ def test_failed_write_is_negative():
     write = curve("margins_write_stuck_write.txt", "q", "qb")
     qb, q = curve("margins_write_read.txt", "qb", "q")
     assert margins.write_margin(write, (q, qb)) == pytest.approx(STUCK_LOBE, abs=1e-9)
+
+
+def test_flat_write_curve_gives_read_diagonal_crossing():
+    # The read curve falls from 1.2 V to 0 between 0.4 and 0.7 V, so it meets x = y at 0.56 V.
+    x_write = np.linspace(0.0, 1.2, 25)
+    y_write = np.full_like(x_write, 3e-9)
+    y_read = np.array([0.0, 0.4, 0.7, 1.2])
+    x_read = np.array([1.2, 1.2, 0.0, 0.0])
+    margin = margins.write_margin((x_write, y_write), (x_read, y_read))
+    assert margin == pytest.approx(0.56, abs=1e-6)
 
 
 def test_write_margin_swapped_axes_differ():

@@ -158,3 +158,91 @@ def test_sample_outside_the_run_fails(rc_raw):
     waves = storage.read_raw(rc_raw)
     with pytest.raises(CheckError):
         storage.value_at(waves, "b", 9.0)
+
+
+# GLITCHES
+
+def read_plan():
+    # Column 0 holds 1 and column 1 holds 0: reads at 10 ns and 30 ns, then 1 again at 50 ns
+    reads = [{"edge_ns": 10.0, "sample_ns": 19.0, "row": 0, "column": 0},
+             {"edge_ns": 30.0, "sample_ns": 39.0, "row": 0, "column": 1},
+             {"edge_ns": 50.0, "sample_ns": 59.0, "row": 0, "column": 0}]
+    return plan_1x4(reads=reads)
+
+
+def pin_wave(waves, steps):
+    """q0 from (time_ns, level 0/1) steps, each a 0.1 ns ramp."""
+    time_ns = waves["time"] * 1e9
+    wave = np.zeros(time_ns.size)
+    for at_ns, value in steps:
+        wave = np.where(time_ns >= at_ns, VDD * value, wave)
+    waves["v(q0)"] = wave
+    return waves
+
+
+def fine_waves(plan):
+    return flat_waves(plan, np.linspace(0, 60, 6001))
+
+
+def test_clean_reads_have_no_glitch():
+    plan = read_plan()
+    waves = pin_wave(fine_waves(plan), [(12.0, 1), (32.0, 0), (52.0, 1)])
+    assert storage.glitches(waves, plan) == 0
+
+
+def test_pulse_inside_a_read_counts_once():
+    plan = read_plan()
+    waves = pin_wave(fine_waves(plan), [(12.0, 1), (20.0, 0), (21.0, 1), (32.0, 0), (52.0, 1)])
+    assert storage.glitches(waves, plan) == 1
+
+
+def test_precharge_pulse_on_a_read_of_zero_after_zero():
+    plan = read_plan()
+    plan["reads"][2]["column"] = 1
+    waves = pin_wave(fine_waves(plan), [(12.0, 1), (32.0, 0), (51.0, 1), (53.0, 0)])
+    assert storage.glitches(waves, plan) == 1
+
+
+def test_transition_the_wrong_way_is_a_glitch():
+    plan = read_plan()
+    waves = pin_wave(fine_waves(plan), [(0.0, 1), (12.0, 0), (32.0, 1), (52.0, 0)])
+    assert storage.glitches(waves, plan) == 3
+
+
+def test_changes_before_the_first_read_are_not_counted():
+    plan = read_plan()
+    waves = pin_wave(fine_waves(plan), [(2.0, 1), (4.0, 0), (12.0, 1), (32.0, 0), (52.0, 1)])
+    assert storage.glitches(waves, plan) == 0
+
+
+def test_missing_pin_fails_the_glitch_count():
+    plan = read_plan()
+    waves = fine_waves(plan)
+    del waves["v(q0)"]
+    with pytest.raises(CheckError):
+        storage.glitches(waves, plan)
+
+
+def test_cell_node_format_comes_from_the_plan():
+    plan = plan_1x4()
+    plan["cell_node"] = "xmacro.xcore.xarray.xr{row}c{column}_{node}"
+    assert storage.cell_name(plan, 3, 5, "qb") == "xmacro.xcore.xarray.xr3c5_qb"
+
+
+def test_extracted_storage_node_is_found_by_its_flat_name():
+    plan = plan_1x4()
+    waves = flat_waves(plan)
+    for column in range(4):
+        for which in ("q", "qb"):
+            waves[f"v(xcore.xarray.xr0c{column}_{which})"] = waves.pop(
+                f"v(xcore.xarray.xr0c{column}.{which})")
+    waves["v(xcore.xarray.xr0c2_q)"][200] -= 0.05 * VDD
+    assert storage.excursion_pct(waves, plan) == pytest.approx(5.0, abs=0.01)
+
+
+def test_storage_node_missing_under_both_names_fails():
+    plan = plan_1x4()
+    waves = flat_waves(plan)
+    del waves["v(xcore.xarray.xr0c3.qb)"]
+    with pytest.raises(CheckError):
+        storage.excursion_pct(waves, plan)

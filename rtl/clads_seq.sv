@@ -1,0 +1,95 @@
+// Sequencer of the CLADS macro: input registers, clock gates and the sleep handshake.
+
+module clads_seq (
+  input  logic       CLK,
+  input  logic [5:0] A,
+  input  logic [3:0] D,
+  input  logic       REN,
+  input  logic       WEN,
+  input  logic       SLEEP,
+  output logic [3:0] RA,
+  output logic [1:0] CA,
+  output logic [3:0] WD,
+  output logic       PRE_B,
+  output logic       WL_EN,
+  output logic       WR_EN,
+  output logic       RD_EN,
+  output logic       SLP,
+  output logic       READY
+);
+
+  logic clk_n;
+  logic fall_clk;      // rises at each falling CLK edge while awake
+  logic rise_clk;      // CLK while open to accesses, low in sleep
+  logic awake;         // low in sleep, high again as soon as SLEEP falls
+  logic open_q;        // the next rising edge may carry a read
+  logic ready_q;
+  logic read_en, write_en, access_en;
+  logic access_clk, write_clk, read_clk;
+
+  // REGISTER CLOCKS
+  // Only these two gates see CLK in sleep. The falling-edge gate latches while CLK is high, so a
+  // release up to a setup time before a falling edge clocks the sleep registers on that edge.
+  // awake takes SLEEP itself as well as SLP, to keep the slow clear of SLP out of that setup.
+  // The access gates hang from rise_clk, which is low in sleep, so their latches stay open and
+  // hold no stale enable from power-up.
+  assign awake = ~(SLP & SLEEP);
+
+  sg13g2_inv_1  u_clock_inv (.Y(clk_n), .A(CLK));
+  sg13g2_lgcp_1 u_fall_gate (.GCLK(fall_clk), .CLK(clk_n), .GATE(awake));
+  sg13g2_lgcp_1 u_rise_gate (.GCLK(rise_clk), .CLK(CLK), .GATE(open_q));
+
+  // SLEEP AND READY
+  // SLP is set by a falling edge that finds SLEEP high and is cleared by the SLEEP pin itself.
+  // At power-up SLP either comes up high and stays, or comes up low with its clock gate open and
+  // the next falling edge sets it, so two cycles of SLEEP leave every output known.
+  always_ff @(posedge fall_clk or negedge SLEEP)
+    if (!SLEEP)
+      SLP <= 1'b0;
+    else
+      SLP <= 1'b1;
+
+  // Cleared in sleep because their clock stops there. ready_q follows open_q by one falling
+  // edge, so the first rising edge after a release carries reads only.
+  always_ff @(posedge fall_clk or negedge awake)
+    if (!awake) begin
+      open_q  <= 1'b0;
+      ready_q <= 1'b0;
+    end else begin
+      open_q  <= 1'b1;
+      ready_q <= open_q;
+    end
+
+  // ACCESS CLOCKS
+  // A cycle with WEN high is a write, and one that finds READY low does nothing.
+  assign write_en  = WEN & ready_q;
+  assign read_en   = REN & ~WEN;
+  assign access_en = write_en | read_en;
+
+  // The word-line gate takes CLK itself, one gate less on the read path, at the cost of its
+  // clock pin toggling in sleep.
+  sg13g2_lgcp_1 u_access_gate (.GCLK(access_clk), .CLK(CLK), .GATE(access_en & open_q));
+  sg13g2_lgcp_1 u_write_gate (.GCLK(write_clk), .CLK(rise_clk), .GATE(write_en));
+  sg13g2_lgcp_1 u_read_gate (.GCLK(read_clk), .CLK(rise_clk), .GATE(read_en));
+
+  sg13g2_buf_2 u_wl_buf (.X(WL_EN), .A(access_clk));
+  sg13g2_buf_2 u_wr_buf (.X(WR_EN), .A(write_clk));
+  sg13g2_buf_2 u_rd_buf (.X(RD_EN), .A(read_clk));
+  sg13g2_buf_2 u_pre_buf (.X(PRE_B), .A(rise_clk));
+  sg13g2_buf_2 u_ready_buf (.X(READY), .A(ready_q));
+
+  // ADDRESS AND DATA REGISTERS
+  // Cleared in sleep so that no core input is left unknown after the power-up reset.
+  always_ff @(posedge access_clk or posedge SLP)
+    if (SLP)
+      {RA, CA} <= '0;
+    else
+      {RA, CA} <= A;
+
+  always_ff @(posedge write_clk or posedge SLP)
+    if (SLP)
+      WD <= '0;
+    else
+      WD <= D;
+
+endmodule

@@ -1,0 +1,208 @@
+* clads_timing
+
+.subckt clads_timing WR_EN RD_EN PRE_B EN_D REF WRITE STOP CAPTURE
++ DEC REPLICA_WL REPLICA_VVSS REPLICA_BL VDD VDDP VSS
+
+* INPUT BUFFERS
+XPWA wr_n WR_EN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNWA wr_n WR_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPWB wr wr_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XNWB wr wr_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPRA rd_n RD_EN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNRA rd_n RD_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPRB rd rd_n VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ; replica row NAND, as a row's HIGH input
+XNRB rd rd_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPPA pre_n PRE_B VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNPA pre_n PRE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPPB pre pre_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XNPB pre pre_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* REPLICA DECODE
+* A copy of a RA1 RA0 predecode gate and its four row NAND loads, from the same EN_D.
+XPDA dec_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPDB dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPDC dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNDA dec_n EN_D dec_t VSS sg13_lv_nmos w=0.9u l=0.13u
+XNDB dec_t VDDP dec_s VSS sg13_lv_nmos w=0.9u l=0.13u
+XNDC dec_s VDDP VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XPDD DEC dec_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XNDD DEC dec_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XCD1 VSS DEC VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2     ; two more row NAND inputs, NMOS part
+XCD2 VDDP DEC VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u ng=2 ; two more row NAND inputs, PMOS part
+
+* REPLICA ROW
+* A copy of a row driver (clads_row_driver) whose HIGH input is RD_EN, so the replica runs in
+* reads only. It never refreshes, and its VVSS returns with STOP like the real rows'.
+XRPS1 replica_sel_n DEC VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+XRPS2 replica_sel_n rd VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+XRNS1 replica_sel_n DEC replica_s1 VSS sg13_lv_nmos w=1.2u l=0.13u
+XRNS2 replica_s1 rd VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XRPW1 REPLICA_WL replica_sel_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2
+XRPW2 REPLICA_WL VDDP VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2  ; the refresh pull-up, held off
+XRNW1 REPLICA_WL VDDP replica_s3 VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+XRNW2 replica_s3 replica_sel_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+XRPV1 replica_sel replica_sel_n replica_pv VDDP sg13_lv_pmos w=1.2u l=0.13u
+XRPV3 replica_pv STOP VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+XRNV1 replica_sel replica_sel_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XRNV3 replica_sel STOP VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRPV2 REPLICA_VVSS replica_sel VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XRNV2 REPLICA_VVSS replica_sel VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
+XWL VSS REPLICA_WL VSS VSS sg13_lv_nmos w=7u l=0.13u ng=14  ; the other 14 MN5 gates of a row
+XVV REPLICA_VVSS VSS VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=14 ; the other 14 MN6 sources of a row
+
+* REPLICA COLUMN
+* Two read stacks with MN6 held on, on a BL three array columns long with 46 idle MN5
+* drains: three times a real BL's load for two cells' current. A real row's VVSS carries up
+* to 16 read currents and the replica's two, so the replica BL falls about as fast as a
+* nominal cell's, and the two event stages give the margin over a slow cell. Two stacks
+* also halve the replica's own spread.
+XMN5A REPLICA_BL REPLICA_WL xa VSS sg13_lv_nmos w=0.5u l=0.13u ; as the cell's MN5
+XMN6A xa VDD REPLICA_VVSS VSS sg13_lv_nmos w=0.4u l=0.13u      ; as the cell's MN6, gate at the stored 1
+XMN5B REPLICA_BL REPLICA_WL xb VSS sg13_lv_nmos w=0.5u l=0.13u
+XMN6B xb VDD REPLICA_VVSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XIDLE1 REPLICA_BL VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIDLE2 REPLICA_BL VSS VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=45
+
+XPRE REPLICA_BL pch VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; on VDD as the real precharge, three times the load
+XPD REPLICA_BL VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; idle write pull-down, as on a real BL
+XPPC pch pre_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u         ; as a group precharge gate
+XNPC pch pre_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* REPLICA SENSE
+* The mux gate is VDDP: on while awake, off when VDDP collapses in sleep.
+XMUX REPLICA_BL VDDP replica_sn VSS sg13_lv_nmos w=1u l=0.13u
+XMUXI replica_sn VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 ; the three other mux junctions on a sense node
+XPRS replica_sn pre VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u      ; a copy of a sense node (clads_sense_node)
+XKEEP replica_sn replica_out VDDP VDDP sg13_lv_pmos w=0.15u l=2u
+XPSK replica_out replica_sn VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u
+XNSK replica_out replica_sn VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+
+* EVENT
+* Two stages stand for the output latch's setup. The event is held until the precharge, so
+* the word line stays down for the rest of the high phase however long it is.
+XPEA fire_n replica_out VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XNEA fire_n replica_out VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPEB fire fire_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNEB fire fire_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+XPF1 fired_s pre_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XPF2 fired fired_n fired_s VDDP sg13_lv_pmos w=1u l=0.13u
+XNF1 fired pre_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNF2 fired fired_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPF3 fired_ns fire VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XPF4 fired_n fired fired_ns VDDP sg13_lv_pmos w=1u l=0.13u
+XNF3 fired_n fire VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNF4 fired_n fired VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* CAPTURE PULSE
+* About 0.3 ns at tt, long enough for the latch to flip at ss and short enough to close
+* well before the precharge can reach the sense outputs.
+XPK1 hold1 fired VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNK1 hold1 fired VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPK2 hold2 hold1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNK2 hold2 hold1 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPK3 hold3 hold2 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNK3 hold3 hold2 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPK4 capture_n fired VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XPK5 capture_n hold3 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XNK4 capture_n fired capture_s VSS sg13_lv_nmos w=1u l=0.13u
+XNK5 capture_s hold3 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPK6 CAPTURE capture_n VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u ; latch clock gate across the four bits
+XNK6 CAPTURE capture_n VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+
+* REFRESH
+* The refresh starts with WR_EN and ends once its own delay has passed and the replica
+* decode shows that the row select has settled, so the addressed word line is already held
+* by its select when the refresh pull-up lets go. A latch keeps it ended until WR_EN falls.
+XPS1 dsel_n DEC VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ; a row NAND with its HIGH input tied on
+XPS2 dsel_n VDDP VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+XNS1 dsel_n DEC dsel_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNS2 dsel_s VDDP VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XCS1 VSS dsel_n VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2      ; the WL driver's gates
+XCS2 VDDP dsel_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2
+
+XPT1 timer1 wr VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u ; about 90 ps a stage at tt
+XNT1 timer1 wr VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPT2 timer2 timer1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNT2 timer2 timer1 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPT3 timer3 timer2 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNT3 timer3 timer2 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPT4 timer4 timer3 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNT4 timer4 timer3 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPT5 timer5 timer4 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNT5 timer5 timer4 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPT6 timer6 timer5 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNT6 timer6 timer5 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+
+* refresh over: set by timer6 and a low dsel_n, reset while wr is low
+XPO1 over_n timer6 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPO2 over_n dsel_i VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNO1 over_n timer6 over_s VSS sg13_lv_nmos w=0.6u l=0.13u
+XNO2 over_s dsel_i VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPO3 dsel_i dsel_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNO3 dsel_i dsel_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+XPL1 over over_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u   ; NAND latch: over = not over_n or held
+XPL2 over over_hold VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNL1 over over_n over_ls VSS sg13_lv_nmos w=0.6u l=0.13u
+XNL2 over_ls over_hold VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPL3 over_hold over VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL4 over_hold wr VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNL3 over_hold over over_hs VSS sg13_lv_nmos w=0.6u l=0.13u
+XNL4 over_hs wr VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+XPR1 ref_s wr_n VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u     ; ref = wr and not over
+XPR2 ref_i over ref_s VDDP sg13_lv_pmos w=1.2u l=0.13u
+XNR1 ref_i wr_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNR2 ref_i over VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPR3 ref_o ref_i VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNR3 ref_o ref_i VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPR4 REF ref_o VDDP VDDP sg13_lv_pmos w=2u l=0.13u        ; row and column refresh inputs and 40 um
+XNR4 REF ref_o VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* WRITE PULSE
+* The pulse starts a gap after the refresh ends, so the refresh word lines are down before
+* any WWLA, WWLB or BL pull-down turns on, and lasts about twice the worst write time.
+XPG1 gap1 over VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNG1 gap1 over VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPG2 gap2 gap1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNG2 gap2 gap1 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPG3 gap3 gap2 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNG3 gap3 gap2 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPG4 start gap3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNG4 start gap3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+XPU1 pulse1 start VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNU1 pulse1 start VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPU2 pulse2 pulse1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNU2 pulse2 pulse1 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPU3 pulse3 pulse2 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNU3 pulse3 pulse2 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPU4 pulse4 pulse3 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNU4 pulse4 pulse3 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPU5 pulse5 pulse4 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNU5 pulse5 pulse4 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPU6 pulse6 pulse5 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNU6 pulse6 pulse5 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPU7 pulse7 pulse6 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
+XNU7 pulse7 pulse6 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+XPU8 done pulse7 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNU8 done pulse7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+XPW1 write_n start VDDP VDDP sg13_lv_pmos w=1u l=0.13u     ; write = start and not done
+XPW2 write_n pulse7 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XNW1 write_n start write_s VSS sg13_lv_nmos w=1u l=0.13u
+XNW2 write_s pulse7 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPW3 WRITE write_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u     ; column write input and 40 um
+XNW3 WRITE write_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* STOP
+* The event ends a read's word line, the end of the pulse a write's.
+XPX1 stop_s fired VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+XPX2 stop_n done stop_s VDDP sg13_lv_pmos w=1.2u l=0.13u
+XNX1 stop_n fired VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNX2 stop_n done VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPX3 STOP stop_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u       ; enable gate in the rows and 30 um
+XNX3 STOP stop_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+.ends clads_timing
