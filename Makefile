@@ -20,8 +20,18 @@ plot: gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each logging to build/, and their logs are printed
+# in turn once both have ended.
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/$$name.signoff.log; \
+	  [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 pattern: seq
 	signoff sim signoff/clads.toml pattern --corner tt

@@ -98,12 +98,88 @@ Wake bench passed a read that never happened
    stored as 1 already showed 1 long before the read and the measure found no crossing. This
    is the case of the review's R4. The bench now presets each output latch as well as its pin.
 
+Self-timed core
+---------------
+
+Write pulse stuck at 0.1 V
+   The first self-timed write flipped no cell. An internal net of the column block named
+   ``write`` was the same net as its ``WRITE`` port, because SPICE names ignore case, and it
+   shorted the timing block's output. The internal nets are now ``wr_n`` and ``wr_int``.
+
+Row enable too slow
+   With six delay stages covering the address registers' lag, WL rose 1.12 ns after WL_EN at tt
+   and 1.62 ns at ss, while a sweep of the row block alone showed no wrong-row word line for a
+   lag of up to 0.8 ns. Four stages gave 0.96 and 1.41 ns. With the sequencer in, the address
+   trails WL_EN by about 0.2 ns at ss, and two more stages were removed, which brought the read
+   access at ss -40 C to 3.94 ns from the CLK pin.
+
+Clock to WL_EN through two gates
+   The first sequencer netlist hung the word-line clock gate from the gated register clock,
+   which put 0.67 ns between CLK and WL_EN at ss against the 0.3 ns budget. The gate now takes
+   CLK itself with the access enable qualified by the open state. Its clock pin toggles in
+   sleep, about 1.4 uA at ff 125 C.
+
+BL fully discharged on every read
+   The replica event brings the word line down about 0.5 ns after it fires. A VVSS hold on the
+   same event now returns every VVSS to VDD first, which stops the BL discharge sooner. A
+   nominal cell still discharges its BL fully before the event, because the replica is timed
+   for a cell at -3 sigma, so the read energy on worst data stays above its limit (pending).
+
+Blocks that signoff could not find
+   The first timing block instanced subcircuits kept in other block files (the row driver and
+   the sense node). The sign-off tool takes a subcircuit only from the cell's own file or
+   another listed cell, so the replica row driver and sense node are device copies inside
+   ``clads_timing``, and the periphery's wire loads became ports of the blocks that
+   ``clads_wires`` loads.
+
+Sequencer and layout
+--------------------
+
+Sleep clock over its budget
+   With CLK at 100 MHz in sleep the sequencer draws 5.5 uA at ff 125 C, of which about 4 uA is
+   the clock into its inverter and gates, against the 1.5 uA of the budget. The macro stays
+   inside the 25 uA limit (figure in the README).
+
+Drawn cell taller than the wire estimate
+   The drawn cell is 3.0 um by 4.9 um, against the 2.6 um by 1.9 um that the wire estimate
+   assumed, so the extracted lines are 1.2 to 2.8 times the estimate (BL 33 fF against 12 fF).
+   The replica copies three estimated BL lengths, so on the extracted array it would fire before
+   a nominal cell. The macro benches therefore stay on the schematic array until the cell is
+   compacted or the replica and read path are resized (pending).
+
+Benches and simulation
+----------------------
+
+Time points of the macro benches
+   A 40 ns stretch of the read bench (tt) took 678 time points at a 0.1 ns step limit, about
+   one every 25 ps even in quiet parts of a cycle, 503 at 0.25 ns and 440 at 1 ns. With a 1 ns
+   limit, chgtol = 1e-13 took 178 points but 2.4 times the iterations and 2.5 times the time;
+   abstol = 1e-10 with vntol = 1e-4 changed nothing. The pattern bench now runs at a 1 ns step
+   limit with the default tolerances.
+
+Wake figures lost to a net name
+   In the first CI run of the macro, every wake and retention run printed release_ns but
+   failed vok_margin_ns and vddp_release_pct. The measures named ``xmacro.xcore.vok``, but VOK
+   is a port of the core, so the net carries the macro's name, ``xmacro.vok``. With the name
+   mended, the wake bench at tt gives a VOK lead of 4.0 ns and VDDP at 99.7% of VDD at release.
+
+Array write bench slow when cold
+   The array's write bench took 20 minutes at ss and 15 at sf for 6.5 ns of simulated time,
+   with 240 cells left free. A 1 TOhm shunt on every node, as in the macro benches, brought ss
+   to about 4 minutes with the same write time (0.532 ns).
+
+Macro benches stopping when cold
+   In the CI run the pattern bench stopped with "timestep too small" at the CLK input buffer at
+   882 ns (tt, pattern 0) and 693 ns (ss), the write bench failed its operating point at sf,
+   the read bench stopped the same way at tt -40 C while it was being built, and the sf runs
+   of read, sleep and retention passed their time-outs. The first core, whose CLK drove
+   nothing, never stopped there. Not analysed yet; the rows are on the pending list.
+
 Open points
 -----------
 
 False 1 on a read of 0
-   The output latch is transparent while RD_EN is high, and the sense node starts each read
-   precharged, so a pin that reads 0 after 0 shows 1 for about 0.8 ns (tt) to 1.0 ns (ss)
-   before the discharge arrives (column and sense block bench). Data is valid after the access
-   time, as specified. A self-timed latch enable from a replica bit line would remove the
-   pulse at the cost of making every read as slow as a read of 0. Not built.
+   In the first core the output latch was transparent while RD_EN was high, so a read of 0
+   after 0 showed 1 at the pin for about 0.8 ns (tt) to 1.0 ns (ss). The replica event now
+   clocks the latch once, and the read bench counts pin transitions that do not go to the
+   read data (read.glitches).

@@ -5,9 +5,11 @@ The plan was reviewed twice before design work, by readers who had no part in it
 the requirements and the plan. Each found fault had to be shown with a concrete failing case.
 The first round (R1 to R8) worked through ordinary operation, mode changes and the budgets by
 hand calculation. The second round (S1 to S4) worked through the wake sequence, the order of
-the write controls and the retention of data over sleep. The table keeps the result and the
-test or run that now covers each fault. Figures are from schematic runs at the corner named;
-nothing is extracted yet.
+the write controls and the retention of data over sleep. The third round (C1 to C7, D1 to D5)
+read the first whole core as a designer would, with short runs, and then the plan revised after
+it. The tables keep the result and the test or run that now covers each fault. Figures are
+from schematic runs at the corner named; the macro benches do not run on the extracted array
+yet.
 
 Status says whether the covering run exists and what it showed. A fault whose part is not
 built yet is listed in the pending list of the sign-off configuration.
@@ -51,9 +53,8 @@ built yet is listed in the pending list of the sign-off configuration.
      - A clock running at 100 MHz in sleep draws about 35 uA in the sequencer's registers at ff,
        above the 25 uA limit.
      - A kit clock gate (sg13g2_lgcp_1) ahead of the sequencer's registers, off in sleep.
-     - Not built yet: the sequencer. ``sleep`` measures the core alone with its controls held
-       in their sleep state. The core draws 8.9 uA at ff 125 C and 0.11 uA at tt. The sequencer's share is not
-       simulated.
+     - ``sleep`` drives the macro pins with CLK running at 100 MHz through sleep and takes the
+       whole macro supply, sequencer included. 15.7 uA at ff 1.32 V 125 C, 4.8 uA at tt (CI run). The sequencer alone draws 5.5 uA at ff with the clock running, about 4 uA of it the clock into its gates.
    * - R4
      - serious
      - A VVSS pull-up on VDDP back-feeds the header, the sense precharge meets the BL precharge
@@ -78,8 +79,10 @@ built yet is listed in the pending list of the sign-off configuration.
      - An asynchronous VOK sampled by the sequencer's registers can split them.
      - SLEEP is sampled on falling edges and READY registered there. VOK only releases the
        clamps and must lead the next rising edge by at least 1 ns.
-     - ``wake.vok_margin_ns`` at every corner. The sequencer's sweep of SLEEP across a period is
-       not built yet. vok_margin_ns is 2.2 ns (ss) to 3.7 ns (ff).
+     - ``wake.vok_margin_ns`` at every corner, and the logic bench's sweep of the SLEEP release
+       across one period in 50 ps steps with VOK delays of 1 to 4 ns (2,400 cases in Icarus, no
+       access while VOK was low, no write on the first open edge, smallest VOK lead 1.025 ns).
+       vok_margin_ns is 4.0 ns at tt and at tt 125 C (wake bench run at tt); in the CI run the measure named the wrong VOK net and failed, since mended.
    * - R7
      - serious
      - A model of cell current and BL capacitance alone misses the access time by about 40%, and
@@ -102,7 +105,8 @@ built yet is listed in the pending list of the sign-off configuration.
      - SLEEP is released from a falling edge and the next rising edge may carry a read once VOK
        is high. The wake bench now releases SLEEP 0.2 ns after a falling edge, the least time
        VDDP gets before that read.
-     - ``wake`` at every corner. The launch edge in the sequencer is not built yet. Met at every corner: 6.1 to 7.7 ns, VOK at least 2.2 ns ahead of the read edge.
+     - ``wake`` at every corner, now through the sequencer (see D1, which moved the release
+       ahead of the falling edge), and the logic bench's release sweep.
    * - S2
      - serious
      - WR_EN reaches the column drivers before new write data and column select, so WWLA or
@@ -128,5 +132,104 @@ built yet is listed in the pending list of the sign-off configuration.
        clamps hold every WL low until VOK.
      - The first edge after wake is read-only, blocked in the sequencer and stated in the
        datasheet.
-     - Not built yet: the sequencer and the datasheet. Listed as pending.
+     - The sequencer turns a write on the first open edge into a no-operation with READY low.
+       The logic bench's sweep checks it on every release case, and the planted fault
+       ``logic_first_edge_write`` (write enable from the first open edge) gives 6,777 failures
+       there. ``retention`` wakes, reads on the first edge and writes on the second, the earliest
+       write the sequencer accepts (retention.half_select_pct). The datasheet line is pending.
 
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run, and status
+   * - C1
+     - critical
+     - A 100 ns clock-high phase at ff 1.32 V 125 C let the half-selected 1s of the written
+       column droop 13.5% of VDD, because they lose their pull-up for the whole high phase.
+     - Self-timed write pulse in ``clads_timing``: WWLA or WWLB and the BL pull-down end after a
+       pulse of about twice the write time, whatever the clock.
+     - ``slowclk`` at ff: writes of 1 and 0 in one column with a 1 us clock-high phase,
+       half_select_pct and errors. 3.5% and no wrong bit at ff (CI run).
+   * - C2
+     - serious
+     - With DSPS the write VTC is flat, so the static write margin reads the other inverter's
+       trip and cannot see the write path.
+     - The locked row keeps its definition. ``clads/margins.py`` states the single-point case as
+       a definition with a known-answer test, and write-ability under mismatch is judged by the
+       slice's write time.
+     - pytest ``test_flat_write_curve_gives_read_diagonal_crossing`` (0.56 V known answer);
+       ``slice.write_time_ns`` mean + 3 sigma. The known-answer test passes; the slice gives a write time of 0.34 to 0.35 ns over 10 samples at tt (CI run).
+   * - C3
+     - serious
+     - The read bench discharged 6 of 16 BLs. On worst data the core alone takes about 1.74 pJ at
+       tt and the sequencer adds 0.3 to 0.5 pJ.
+     - The replica ends the read's word line, address and data registers are clocked only on an
+       access, and energy is measured on worst data from the macro supply.
+     - ``read.energy_pj`` at tt, row 15 all 0 so every BL discharges, sequencer included.
+       Missed: 2.57 pJ at tt (CI run), because a nominal cell still discharges its BL fully before the replica event. Pending.
+   * - C4
+     - serious
+     - The refresh before a write needed WEN 2.5 ns before its edge.
+     - The refresh runs in the write's own high phase from the registered WEN.
+     - Every macro bench changes its inputs 1 ns before the capturing edge; ``column`` at every
+       corner. The column case gives 4.4% (ff) to 6.0% (ss) with no wrong bit at every corner (CI run).
+   * - C5
+     - serious
+     - Timing was taken from the core's ports, so the clock buffer and gate were missing from
+       access and wake.
+     - The synthesised sequencer drives the core in every macro bench; figures from the CLK and
+       SLEEP pins.
+     - ``read`` and ``wake`` at every corner. The access gate of WL_EN was moved onto CLK after
+       the first netlist put 0.67 ns between CLK and WL_EN at ss. Read access from the CLK pin is 3.94 ns at ss -40 C and 3.86 ns at ss 125 C (binding row met, stretch row missed), 2.38 ns at tt, 1.71 ns at ff.
+   * - C6
+     - serious
+     - A read of 0 after 0 showed a 1 at the pins from 0.5 to 2.9 ns after the clock at ss.
+     - The replica event clocks the output latch once, gated by RD_EN.
+     - ``read`` over all four data histories, ``read.glitches``. 0 glitches and 0 wrong bits at tt, ss, ff and fs (CI run); the run at sf passes its time-out (pending).
+   * - C7
+     - serious
+     - The periphery's long lines had no wire load.
+     - Estimated loads for predecode, column-group, refresh, hold, replica and timing lines in
+       ``clads_wires``.
+     - Every macro bench.
+   * - D1
+     - critical
+     - SLEEP is sampled on falling edges, so a release 4.5 ns before a rising edge missed its
+       sample and took about 18 ns.
+     - The release must come a register setup before the falling edge that precedes the read
+       edge.
+     - ``wake`` with a 5.5 ns low phase and the release 0.2 ns before the falling edge, at every
+       corner and at ss 125 C; the logic bench's sweep. Release to data 7.4 ns (ff) to 9.6 ns (ss), 9.5 ns at ss 125 C (CI run); the logic sweep passes.
+   * - D2
+     - critical
+     - A replica inverter on the replica BL fired at 0.52 to 0.62 of the real path's time.
+     - The replica copies the whole path: replica row driver and VVSS, BL with a real BL's load,
+       NMOS mux, sense node with precharge and keeper, skewed inverter, and two stages for the
+       latch setup.
+     - ``slice`` under mismatch at every corner (errors, replica_margin_ns) and ``read`` at sf,
+       far cell, 0 after 1. Slice at tt, 10 samples: 0 errors, replica margin 0.29 to 0.36 ns (CI run). ff runs in CI; ss, sf and the 30-sample set are pending, and so is the read at sf.
+   * - D3
+     - serious
+     - The energy budget lay below the measured figure.
+     - Budget from the measured per-BL energy.
+     - As C3.
+   * - D4
+     - serious
+     - CI time: the ss pattern run took 48 minutes and the sequencer adds devices.
+     - One input change time per cycle and a 1 ns step limit on the pattern.
+     - Run times in the README. Missed: pattern runs take 55 to over 90 minutes with eight runs sharing the machine (pending ci_time).
+   * - D5
+     - serious
+     - The serialised write overran the 4.5 ns high phase at ss.
+     - The decode settles during the refresh, the addressed word line stays up, the pulse is
+       about twice the write time, precharge starts after the pulse.
+     - ``write`` and ``column`` at ss through the pins. Write at ss through the pins: 0.56 ns write time, 0 sequence errors, column case 6.0% (CI run). The write bench fails its operating point at sf (pending).

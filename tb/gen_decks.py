@@ -418,13 +418,13 @@ def wake_bench():
                      f"targ v(q{bit}) val='vdd/2' {edge}=1 td={release:.1f}n\n")
     worst = nested("max", names)
     measures += f".meas tran release_ns param='1e9*{worst}'\n"
-    measures += f".meas tran t_vok when v({CORE}.vok)='vdd/2' rise=1 td={release:.1f}n\n"
+    measures += f".meas tran t_vok when v({MACRO}.vok)='vdd/2' rise=1 td={release:.1f}n\n"
     measures += (f".meas tran t_edge when v(clk)='vdd/2' rise=1 td={times[2] - 1:.1f}n\n")
     measures += ".meas tran vok_margin_ns param='1e9*(t_edge-t_vok)'\n"
-    measures += (f".meas tran vddp_release_v find v({CORE}.vddp) when v({CORE}.vok)='vdd/2' "
+    measures += (f".meas tran vddp_release_v find v({CORE}.vddp) when v({MACRO}.vok)='vdd/2' "
                  f"rise=1 td={release:.1f}n\n")
     measures += ".meas tran vddp_release_pct param='100*vddp_release_v/vdd'\n"
-    saves = pin_saves() + [f"v({CORE}.vok)", f"v({CORE}.vddp)"]
+    saves = pin_saves() + [f"v({MACRO}.vok)", f"v({CORE}.vddp)"]
     return deck("wake bench", cycles, state, measures, saves, extra_ic=extra, step=0.05), None
 
 
@@ -454,10 +454,10 @@ def retention_bench():
     asleep = times[sleep_start + 4] + 4.5
     release = times[sleep_start + 4] + HIGH - RELEASE
     measures = (f".meas tran vddp_asleep_v find v({CORE}.vddp) at={asleep:.1f}n\n"
-                f".meas tran vddp_release_v find v({CORE}.vddp) when v({CORE}.vok)='vdd/2' "
+                f".meas tran vddp_release_v find v({CORE}.vddp) when v({MACRO}.vok)='vdd/2' "
                 f"rise=1 td={release:.1f}n\n"
                 ".meas tran vddp_release_pct param='100*vddp_release_v/vdd'\n")
-    saves = pin_saves() + storage_nodes() + [f"v({CORE}.vddp)", f"v({CORE}.vok)"]
+    saves = pin_saves() + storage_nodes() + [f"v({CORE}.vddp)", f"v({MACRO}.vok)"]
     text = deck("retention bench", cycles, state, measures, saves, raw="retention.raw",
                 step=0.1)
     return text, schedule(cycles, state)

@@ -11,138 +11,157 @@ The cell and its write assist follow Sinha and Islam, "Low-power half-select fre
 10 transistor SRAM cell", Microsystem Technologies, 2016 (Sections 3.1, 3.2 and 4).
 
 ```
-            RA0..RA3  WL_EN  REF                      SLP
-                |       |     |                        |
-          +-----v-------v-----v-----+       +----------v-----------+
-          | clads_rows              |       | clads_power          |
-          | predecode, WL drivers,  |       | header VDD -> VDDP,  |
-          | VVSS drivers (on VDD)   |       | clamps, VOK detector |---> VOK
-          +-----+-------------+-----+       +----------+-----------+
-                | WL0..15     | VVSS0..15              | clamps on every WL,
-                v             v                        | WWLA, WWLB, VVSS
-          +-------------------------------+<-----------+
-          | clads_array  16 x 16 10T      |
-          | column p = 4 b + c            |  clads_wires: estimated line loads
-          +---------------+---------------+
-                          | BL0..15, WWLA0..15, WWLB0..15
-          +---------------v---------------+
- CA, WD,  | clads_columns                 |
- WR_EN,-->| precharge, write pull-down,   |
- PRE_B    | WWLA/WWLB drivers, 4:1 mux    |
-          +---------------+---------------+
-                          | SN0..3
-          +---------------v---------------+
- RD_EN -->| clads_sense                   |---> Q0..Q3
- PRE_B    | keeper, skewed inverter, latch|
-          +-------------------------------+
+ CLK A0..A5 D0..D3 REN WEN SLEEP                                     READY
+   |                                                                   ^
+ +-v-------------------------------------------------------------------+-+
+ | clads_seq (rtl/clads_seq.sv, synthesised to sg13g2_stdcell)           |
+ | input registers, clock gates, sleep handshake                         |
+ +--+---------------+------------------+--------------------------+------+
+    | RA, CA, WD    | WL_EN WR_EN RD_EN PRE_B                      | SLP
+ +--v---------------v------------------v--------------------------v------+
+ | clads_core                                                            |
+ |  clads_rows     predecode, WL and VVSS drivers, refresh and stop      |
+ |  clads_timing   replica read path, refresh and write-pulse timers     |
+ |  clads_array    16 x 16 10T cells, column p = 4 b + c                 |
+ |  clads_columns  precharge, write pull-down, WWLA/WWLB drivers, mux    |
+ |  clads_sense    keeper, skewed inverter, latch clocked by the replica |
+ |  clads_power    header VDD -> VDDP, clamps, VOK detector              |
+ |  clads_wires    estimated wire loads                                  |
+ +----------------------------------+------------------------------------+
+                                    v
+                                  Q0..Q3
 ```
 
-The sequencer (rtl/clads_seq.sv, to be synthesised to sg13g2_stdcell) is not built yet, so
-every bench drives the core's ports directly with the cycle of the architecture: inputs
-captured at the rising edge, access enables in the clock-high phase, precharge and the X
-refresh (REF, before a write) in the clock-low phase.
+The macro is static. Every access ends by itself: a replica of the read path ends the read's
+word line and clocks the output latches once, and a write runs a refresh of every X node, then a
+timed pulse on WWLA or WWLB and the BL pull-down. A slower clock, a longer high phase or a clock
+stopped in either phase changes no data and no output.
 
-## Core ports
+## Pins
 
-| port | direction | meaning |
+| pin | direction | meaning |
 |---|---|---|
-| RA0..RA3 | in | row address (macro A2..A5), held from just after one rising edge to just after the next |
-| CA0, CA1 | in | column select (macro A0, A1); bit b of column select c is physical column 4b + c |
-| WD0..WD3 | in | write data |
-| PRE_B | in | low: precharge every BL and sense node (clock low) |
-| WL_EN | in | high: the addressed WL rises after a delay that tracks the row decode, and its VVSS falls |
-| WR_EN | in | high: the selected column of each bit gets WWLA or WWLB and its BL pull-down, after a delay that lets CA and WD settle |
-| RD_EN | in | high: the output latches follow the sense stage |
-| REF | in | high: every WL rises while every VVSS stays at VDD (X refresh before a write); never overlaps WR_EN |
-| SLP | in | high: clamps on, header off, VDDP discharged |
+| CLK | in | clock, 100 MHz nominal, high phase at least 4.5 ns, any slower clock |
+| A0..A5 | in | word address; A1..A0 select the column, A5..A2 the row |
+| D0..D3 | in | write data |
+| REN | in | read on this rising edge |
+| WEN | in | write on this rising edge (a cycle with both high is a write) |
+| SLEEP | in | high at a falling edge enters sleep; doubles as reset |
 | Q0..Q3 | out | read data, held between reads |
-| VOK | out | VDDP has reached about 91% of VDD since the last release of SLP; releases the clamps |
+| READY | out | high: the next rising edge may carry reads and writes |
 | VDD, VSS | supply | VDDP is internal, behind the header |
+
+## Timing
+
+Inputs are captured on the rising edge of CLK. The setup and hold below are from OpenSTA on the
+synthesised sequencer with the slow library (1.08 V, 125 C) and an ideal clock at the pin; the
+benches change every input 1 ns before the edge that captures it.
+
+| parameter | value |
+|---|---|
+| setup of A, D, REN, WEN | 0.5 ns |
+| hold of A, D, REN, WEN | 1.0 ns |
+| clock-high phase | at least 4.5 ns |
+| release window | SLEEP may fall at any time except from 0.3 ns before to 0.2 ns after a falling edge |
+| reset | SLEEP high for at least two clock cycles after power-up |
+
+SLEEP is sampled on falling edges. Sleep entry drops READY, engages the clamps and turns the
+header off. A release at least 0.3 ns before a falling edge turns the header on at once and
+opens the next rising edge, provided VOK (VDDP at about 91% of VDD) leads that edge by 1 ns.
+That first edge carries reads only, because the refresh that a write needs cannot be
+guaranteed before VOK. A write there does nothing and READY stays low. From the second edge on,
+READY is high and every operation is allowed. Sleep entry clears the address and data
+registers, and Q holds.
 
 ## Results
 
 Every figure below comes from the schematic (ngspice 45, the kit's sg13_lv models, estimated
-wire loads in clads_wires), from the run named beside it. Nothing is drawn or extracted yet,
-so rows that the specification sets on the extracted array are met on the schematic only.
+wire loads in clads_wires), through the macro pins with the synthesised sequencer in the run.
+The array is drawn and extracted (signoff/clads_array.toml), but the macro benches do not run
+on the extracted array yet (pending list). The runs are the `signoff run` of the CI run on a
+clean clone of the macro as first committed with its sequencer, unless another run is named.
+Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.32 V 125 C.
 
-The runs are `signoff sim signoff/clads.toml BENCH --corner CORNER` of the committed benches
-(patterns other than tt with `--at pattern=0`), each on one core while seven other runs shared
-the machine, and the `signoff run` of CI on a clean clone, which gave the same figures and
-the pattern runs at ss and of pattern 1 at tt. Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs
-1.32 V 125 C.
+| row | limit | figure | where |
+|---|---|---|---|
+| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | pattern 1: 256; pattern 0 stops at 882 ns (timestep too small) | tt |
+| function at every corner, pattern 0 | 256 of 256 | 256 at ff and fs; ss stops at 693 ns, sf passes its time-out | all |
+| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.94 ns at -40 C, 3.86 ns at 125 C | ss |
+| write time, write word line to flipped node within 10% of its rail | at most 1.5 ns | 0.56 ns (ss), 0.36 (tt), 0.28 (ff), 0.33 (fs); sf fails its operating point | all |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 4.4% (ff), 4.8% (fs); tt, ss, sf not finished | all |
+| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | met (505 to 508 mV in the samples read) | ss |
+| sleep release to first correct read data | at most 10 ns | 9.6 ns worst (ss), 9.5 at ss 125 C; 8.1 tt, 7.4 ff, 8.8 sf, 7.8 fs | all |
+| sleep current, whole macro, CLK running | at most 25 uA | 15.7 uA | ff |
+| read energy, worst data, sequencer included | at most 2 pJ | 2.57 pJ (missed) | tt |
+| model agreement, model Vmin, flow slack and routing | | not built | |
+| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 | |
 
-| row | limit | figure | where | bench |
-|---|---|---|---|---|
-| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | 256 and 256 | tt | pattern |
-| function at every corner, pattern 0 | 256 of 256 | 256 at every corner | all | pattern |
-| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 2.93 ns at -40 C, 2.79 ns at 125 C | ss | read |
-| write time, WL rise to flipped node within 10% of its rail | at most 1.5 ns | 0.47 ns worst (ss); 0.30 tt, 0.23 ff | all | write |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.9% worst (ss); 5.6 tt, 4.4 ff, 5.7 sf, 4.8 fs | all | pattern |
-| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (sigma 4.8 mV) | ss | wnm |
-| sleep release to first correct read data | at most 10 ns | 7.7 ns worst (ss); 6.6 tt, 6.1 ff | all | wake |
-| sleep current, array and gated periphery | at most 25 uA | 8.9 uA | ff | sleep |
-| read energy | at most 2 pJ | 1.13 pJ | tt | read |
-| model agreement on access time | at most 15% | not built | | model |
-| model Vmin for a per-bit error of 1e-6 (stretch) | at most 0.9 V | not built | ss 125 C | model |
-| sequencer bench, reset test, slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | logic, flow |
+The write time is taken from the rise of WWLA or WWLB, the later of the two signals that open
+the write path. Every word line rises first for the X refresh, which writes nothing, so a
+figure from the word line would count the refresh (1.74 ns at tt in the slice bench).
 
-The project's own rows, also held at every corner by the sign-off configuration:
+The project's own rows:
 
 | row | bound | figure | bench |
 |---|---|---|---|
-| cells flipped by the pattern (each starts on the inverse) | 256 | 256 at every corner | pattern |
-| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | write |
-| gap between refresh and write word lines | at least 0.1 ns | 0.23 ns worst (ff) | write |
-| column half-select, writes of 1 and 0 back to back in one column | at most 10% | 5.8% worst (ss) | column |
-| wrong bits in the column case | 0 | 0 at every corner | column |
-| VOK ahead of the first read edge | at least 1 ns | 2.2 ns worst (ss) | wake |
-| VDDP at clamp release | at least 85% of VDD | 99.6% worst (fs) | wake |
-| VDDP in sleep | at most 0.1 V | 0.9 mV worst (ff) | sleep |
-| storage nodes lost over write, sleep, wake | 0 | 0 at every corner | retention |
-| wrong bits in the first two reads after wake | 0 | 0 at every corner | retention |
+| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at tt, ss, ff, fs | write |
+| gap between refresh and write word lines | at least 0.1 ns | 0.22 ns worst (ff) | write |
+| column half-select, writes of 1 and 0 back to back | at most 10% | 6.0% worst (ss), no wrong bit | column |
+| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 3.5%, 0 | slowclk (ff) |
+| wrong bits and glitches in the read bench | 0 | 0 and 0 at tt, ss, ff, fs | read |
+| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 4.0 ns and 99.7% (wake bench run at tt) | wake |
+| storage cells lost, wrong reads after wake, excursion with the earliest write | 0, 0, 10% | 0, 0, 6.1% worst (ss); sf not finished | retention |
+| slice: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0, about 0.36 ns, about 0.26 ns over 10 samples | slice (tt) |
 
-The whole CI run (`.ci/run` on a clean clone: pytest, then `signoff run` on
-signoff/clads.toml) took 2,898 s on 8 cores and ended SIGNOFF OPEN, every failing item being
-on the pending list. Its six pattern runs took 35 minutes (ff, fs) to 48 minutes (ss, and
-pattern 1 at tt), over the 20 minutes planned, so the pattern bench has a 90-minute time-out.
+The drawn array (signoff/clads_array.toml, extracted for capacitance): zero DRC errors, LVS
+match, and a far-cell write time of 0.33 ns (tt), 0.53 (ss), 0.24 (ff), 0.39 (sf) and 0.31
+(fs) against 1.5 ns, from its `signoff run` while it was drawn. The cell is 3.0 um by 4.9 um,
+the array 48.0 um by 78.4 um, and layout/rules.py finds every N+ area within 2.9 um of a
+substrate tie.
 
-Time of one run on one core, seven other runs sharing the machine (s):
-
-| bench | tt | ss | ff |
-|---|---|---|---|
-| pattern | 2280 (pattern 0) | about 2850 (CI) | 2105 |
-| read (one temperature) | about 200 | 649 for two | |
-| write | 219 | 498 | 220 |
-| column | 201 | 337 | 276 |
-| wake | 113 | 121 | 96 |
-| sleep | 105 | 92 | 86 |
-| retention | 226 | 435 | 220 |
-| wnm, 50 samples | | 76 | |
-
+Run times with eight runs sharing the machine (CI run, from the start of the run to the last
+write of each run's files): the pattern runs took 55 minutes (ss, stopped at 693 ns), 57 (tt
+pattern 0, stopped at 882 ns), 74 (fs), 78 (ff) and 80 (tt pattern 1), and sf passed its
+90-minute time-out. The sf runs of read, sleep and retention passed their 30-minute time-out.
+A slice sample took about 1.5 minutes. The array's write bench took about 4 minutes at ss after
+a 1 TOhm shunt was added to it (20 minutes without it). The CI run had not ended two hours
+after it started, against a 45-minute aim.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
 The project needs `signoff` (the sign-off command installed on this machine), ngspice 45 with
-the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy and pytest. Only a last
+the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with its built-in read_slang), Icarus Verilog, GNU
+make, and Python 3 with numpy, pytest and the klayout module. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing
 item is on the pending list.
 
 ```
-make pattern    # the whole macro writes and reads the checkerboard at tt (about 30 minutes)
-make test       # pytest, then signoff run on each configuration in signoff/
+make build      # the sequencer netlist (build/syn/) and the array GDS (build/gds/), with the rule checks
+make logic      # the sequencer's Icarus benches
+make pattern    # the whole macro writes and reads the checkerboard at tt
+make test       # build, pytest, then signoff run on each configuration in signoff/
 ```
 
-`make decks` types out the generated netlists and benches again: `spice/gen_array.py` writes
-`spice/clads_array.sp` and `spice/clads_wires.sp`, and `tb/gen_decks.py` writes the whole-core
-decks `tb/*.sp` with their schedules `tb/*.schedule.json`. Every other netlist is hand-written.
+`make seq` synthesises rtl/clads_seq.sv with Yosys to sg13g2_stdcell and types it out as the
+SPICE subcircuit build/syn/clads_seq.sp (syn/spice_netlist.py puts each instance's pins in the
+kit's order), which spice/clads_macro.sp includes. `make gds` draws the array with
+layout/clads_array.py and measures LU.b and the wide-metal spacing rules on it with
+layout/rules.py; `make plot` draws doc/clads_array.png. `make decks` types out the generated
+netlists and benches again: `spice/gen_array.py` writes `spice/clads_array.sp` and
+`spice/clads_wires.sp`, `tb/gen_decks.py` the whole-macro decks `tb/*.sp` with their schedules
+`tb/*.schedule.json`, and `tb/gen_slice.py` the slice bench. Every other netlist is
+hand-written.
 
 | folder | content |
 |---|---|
 | spice/ | one block a file, each a SPICE subcircuit |
-| tb/ | ngspice benches |
+| rtl/ | the sequencer |
+| syn/ | its synthesis script |
+| layout/ | the array layout script and the rule measurements |
+| tb/ | ngspice benches, tb/logic/ for the sequencer's Icarus benches |
 | clads/ | Python measurements: storage-node and pin checks, cell margins |
-| tests/ | pytest cases, inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/ | pytest cases, inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design notes and the array plot |
