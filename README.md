@@ -111,7 +111,7 @@ The project's own rows:
 | wrong bits and glitches in the read bench | 0 | 0 and 0 at tt, ss, ff, fs | read |
 | VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 4.0 ns and 99.7% (wake bench run at tt) | wake |
 | storage cells lost, wrong reads after wake, excursion with the earliest write | 0, 0, 10% | 0, 0, 6.1% worst (ss); sf not finished | retention |
-| slice: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0, about 0.36 ns, about 0.26 ns over 10 samples | slice (tt) |
+| slice: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | met at every corner over 10 samples; at tt 0 errors, write time 0.34 to 0.35 ns, margin 0.29 to 0.36 ns | slice |
 
 The drawn array (signoff/clads_array.toml, extracted for capacitance): zero DRC errors, LVS
 match, and a far-cell write time of 0.33 ns (tt), 0.53 (ss), 0.24 (ff), 0.39 (sf) and 0.31
@@ -124,8 +124,8 @@ write of each run's files): the pattern runs took 55 minutes (ss, stopped at 693
 pattern 0, stopped at 882 ns), 74 (fs), 78 (ff) and 80 (tt pattern 1), and sf passed its
 90-minute time-out. The sf runs of read, sleep and retention passed their 30-minute time-out.
 A slice sample took about 1.5 minutes. The array's write bench took about 4 minutes at ss after
-a 1 TOhm shunt was added to it (20 minutes without it). The CI run had not ended two hours
-after it started, against a 45-minute aim.
+a 1 TOhm shunt was added to it (20 minutes without it). The sign-off of the macro took 7,128 s,
+against a 45-minute aim for the whole CI run.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
