@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test build seq gds plot pytest signoff pattern decks logic pending
+.PHONY: test build seq gds plot pytest signoff pattern decks logic pending crossings
 
 test: build pytest signoff
 
@@ -46,3 +46,7 @@ decks:
 
 pending:
 	@cat signoff/pending
+
+# The crossings of the supply, temperature and process ranges, outside CI (about an hour on two cores).
+crossings: seq
+	signoff run crossings/clads_crossings.toml -j 2

@@ -120,10 +120,28 @@ Clock to WL_EN through two gates
    sleep, about 1.4 uA at ff 125 C.
 
 BL fully discharged on every read
-   The replica event brings the word line down about 0.5 ns after it fires. A VVSS hold on the
-   same event now returns every VVSS to VDD first, which stops the BL discharge sooner. A
-   nominal cell still discharges its BL fully before the event, because the replica is timed
-   for a cell at -3 sigma, so the read energy on worst data stays above its limit (pending).
+   The replica event brings the word line down about 0.5 ns after it fires, and a nominal
+   cell has discharged its BL fully by then, because the replica is timed for a cell at
+   -3 sigma. A VVSS hold on the same event was tried, to return every VVSS to VDD first. In
+   the read bench at tt the BLs were already at 0 V when it acted (BL at 50% 0.5 ns before the
+   capture pulse), so it only moved part of the BL recharge from the precharge to the VVSS
+   pull-up, and its line of sixteen row-driver inputs cost 0.15 pJ a read. The hold now comes
+   from the refresh alone.
+
+Read energy over its limit
+   The read bench at tt (worst data, three reads of the all-0 row 15) drew 2.57 pJ a read. With
+   a zero-volt source in each block's supply the split was: sequencer 0.52 pJ, row block 0.50
+   (VDDP) and 0.22 (VDD, the VVSS pull-ups), timing block 0.42 and 0.16, column block 0.18 and
+   0.40 (the BL precharge), sense 0.17, array leakage nil. Two changes followed: the VVSS hold
+   of the rows comes from the refresh only (2.42 pJ), and the replica row's VVSS driver, line
+   and dummy loads are an eighth of a real row's, since they carry two read stacks against
+   sixteen (2.28 pJ). At 0.13 um the scaled driver's PMOS pair let the replica VVSS fall 70 ps
+   before a real row's and the capture pulse came 30 ps early; at 0.16 um it fell within 10 ps
+   of a real row's but the capture came 60 ps late, so the pair is 0.14 um long. Read access
+   at ss -40 C moved from 3.94 to 3.93 ns. The remaining 0.28 pJ is
+   spread over the sequencer's clocking, the row decode and the replica copy, and the BL swing
+   cannot be cut by the replica because the sense node trips only after the BL is near 0.2 V
+   (pending).
 
 Blocks that signoff could not find
    The first timing block instanced subcircuits kept in other block files (the row driver and
@@ -168,12 +186,25 @@ Array write bench slow when cold
    with 240 cells left free. A 1 TOhm shunt on every node, as in the macro benches, brought ss
    to about 4 minutes with the same write time (0.532 ns).
 
-Macro benches stopping when cold
-   In the CI run the pattern bench stopped with "timestep too small" at the CLK input buffer at
-   882 ns (tt, pattern 0) and 693 ns (ss), the write bench failed its operating point at sf,
-   the read bench stopped the same way at tt -40 C while it was being built, and the sf runs
-   of read, sleep and retention passed their time-outs. The first core, whose CLK drove
-   nothing, never stopped there. Not analysed yet; the rows are on the pending list.
+Operating point of the macro
+   The macro benches found their operating point by source stepping (``gminsteps=0``), which
+   took several minutes a run and never converged at sf: the write bench failed there and the
+   read, sleep and retention runs passed their 30-minute time-outs in source stepping. Two
+   remedies were tried on a 50 ns bench at sf. Starting without an operating point (``uic``)
+   ran, but the kit's OSDI devices begin from zero charge, so the first time step moved every
+   preset storage node by a third of VDD and more; the retention bench read that as a 38%
+   half-select excursion at time 0. A transient operating point (``optran 0 0 0 50p 5n 0``:
+   5 ns with the supplies on and the preset cells held) converged at sf in seconds, left every
+   cell on its rail (largest excursion 3.1%, at a read) and gave the same read figures at tt.
+   Every macro bench now uses it.
+
+Pattern run stopping with "timestep too small"
+   In the CI run the pattern bench stopped at 882 ns (tt, pattern 0) and 693 ns (ss), each
+   time during a read, about when the sense stage trips, with ngspice naming the first node of
+   the netlist. The run stopped at exactly the same time with ``itl4=100`` and when started
+   without an operating point, so it is neither the Newton iteration limit nor the initial
+   state, and a short bench that starts from the written array and repeats the same reads
+   passes. Not resolved; the rows stay on the pending list.
 
 Open points
 -----------

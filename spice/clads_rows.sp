@@ -65,12 +65,11 @@ XPRC REF_N ref_b VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=4    ; 16 word-line driv
 XNRC REF_N ref_b VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 
 * VVSS HOLD
-* Every VVSS is held at VDD through the refresh, and from STOP on, which ends the BL
-* discharge of a read two stages after the replica event, well before the word line falls.
-XPHA hold_s REF VDDP VDDP sg13_lv_pmos w=2u l=0.13u
-XPHB hold_n STOP hold_s VDDP sg13_lv_pmos w=2u l=0.13u
+* Every VVSS is held at VDD through the refresh. A read's VVSS returns with its word line,
+* not from STOP: by the replica event a nominal BL has fully discharged, and a hold from STOP
+* only moved its recharge from the precharge to the VVSS pull-up, at 0.15 pJ a read.
+XPHA hold_n REF VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XNHA hold_n REF VSS VSS sg13_lv_nmos w=1u l=0.13u
-XNHB hold_n STOP VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPHC HOLD hold_n VDDP VDDP sg13_lv_pmos w=6u l=0.13u ng=3    ; 16 VVSS gates, about 60 fF
 XNHC HOLD hold_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 

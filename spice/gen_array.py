@@ -17,6 +17,7 @@ GROUP_UM = 42
 ENABLE_UM = 10
 TIMING_UM = 40
 REPLICA_BL_LENGTHS = 3
+REPLICA_VVSS_SHARE = 8  # two read stacks against a row's sixteen
 ROW_LINES = ("WL", "VVSS")
 COLUMN_LINES = ("WWLA", "WWLB", "BL")
 
@@ -73,8 +74,8 @@ def periphery_lines():
     lines += [("precharge", per_um(GROUP_UM), "column-group inputs, across the array"),
               ("wr_int", per_um(GROUP_UM), "column-group inputs, across the array")]
     lines += [("dec", per_um(PREDECODE_UM), "replica decode, as a predecode line"),
-              ("replica_wl", WIRE_FF["WL"], "replica word line and VVSS, as an array row"),
-              ("replica_vvss", WIRE_FF["VVSS"], "replica word line and VVSS, as an array row"),
+              ("replica_wl", WIRE_FF["WL"], "replica word line, as an array row"),
+              ("replica_vvss", WIRE_FF["VVSS"] / REPLICA_VVSS_SHARE, "replica VVSS, an eighth of an array row"),
               ("replica_bl", REPLICA_BL_LENGTHS * WIRE_FF["BL"], "replica BL, three array columns long")]
     lines += [(name, per_um(TIMING_UM), "timing block outputs to the rows, columns and sense")
               for name in ("ref", "write", "stop", "capture")]

@@ -170,7 +170,7 @@ def deck(title, cycles, state, measures, saves, raw=None, inverted=False, stop=N
 
     text += "\n* INITIAL STATE\n" + ic_lines(state, inverted) + extra_ic
 
-    text += "\n* ANALYSIS\n.options method=gear gminsteps=0 rshunt=1e12\n"
+    text += "\n* ANALYSIS\n.options method=gear rshunt=1e12\n"
     text += save_lines(saves)
 
     if measures:
@@ -178,7 +178,9 @@ def deck(title, cycles, state, measures, saves, raw=None, inverted=False, stop=N
 
     # The analysis runs here, not as a .tran card: in batch mode a card would run a second
     # time after the control block and print every computed measure again as failed.
-    text += "\n.control\nset num_threads=1\n"
+    # The operating point comes from a 5 ns transient with the supplies on and the cells
+    # held at their preset values. Source stepping took minutes and never converged at sf.
+    text += "\n.control\nset num_threads=1\noptran 0 0 0 50p 5n 0\n"
     text += f"tran 10p {stop:.1f}n 0 {step}n\n"
     if raw:
         text += f"set filetype=binary\nwrite {raw}\n"
@@ -407,7 +409,8 @@ def wake_bench():
     extra = f".ic v({CORE}.vddp)=0"
     for bit, value in enumerate(inverse):
         extra += (f" v(q{bit})={level(value, False)}"
-                  f" v({CORE}.xsense.xbit{bit}.store)={level(value, False)}")
+                  f" v({CORE}.xsense.xbit{bit}.store)={level(value, False)}"
+                  f" v({CORE}.xsense.xbit{bit}.store_n)={level(1 - value, False)}")
     extra += "\n"
     measures = ""
     names = []
