@@ -49,7 +49,9 @@ VVSS still low when the refresh began
 Decode tracking too tight at ff
    Folding WL_EN into the RA1/RA0 predecoder left the delayed enable only 0.03 ns after the
    address decode at ff. An RC stage (rhigh and MOS capacitance) in the tracking path raised
-   the margin to 0.14 ns at ff, at the cost of 0.41 ns at ss.
+   the margin to 0.14 ns at ff, at the cost of 0.41 ns at ss. The self-timed core later
+   replaced that stage with a copy of the RA3/RA2 predecode path and four inverters, two of
+   them long-channel, which track the address registers over the corners.
 
 Columns and sense
 -----------------
@@ -203,8 +205,13 @@ Pattern run stopping with "timestep too small"
    time during a read, about when the sense stage trips, with ngspice naming the first node of
    the netlist. The run stopped at exactly the same time with ``itl4=100`` and when started
    without an operating point, so it is neither the Newton iteration limit nor the initial
-   state, and a short bench that starts from the written array and repeats the same reads
-   passes. Not resolved; the rows stay on the pending list.
+   state. A short bench that starts from the written array and repeats the same reads passes,
+   and so did the ss run itself when only its stop time (and with it the step sequence) was
+   changed; in its last steps the sense outputs, the replica event and the internal gate nodes
+   of the PSP devices on them moved fastest. With the present circuit the ss run stops at
+   993 ns, again 3.0 ns after a read edge. The stop follows the step history rather than a
+   state of the circuit that a short run reaches; not resolved, and the rows stay on the
+   pending list.
 
 Open points
 -----------

@@ -175,7 +175,7 @@ Third round
      - The replica ends the read's word line, address and data registers are clocked only on an
        access, and energy is measured on worst data from the macro supply.
      - ``read.energy_pj`` at tt, row 15 all 0 so every BL discharges, sequencer included.
-       Missed: 2.57 pJ at tt (CI run), because a nominal cell still discharges its BL fully before the replica event. Pending.
+       Missed: 2.57 pJ at tt (CI run), because a nominal cell still discharges its BL fully before the replica event. With the VVSS hold from the refresh only and the replica's VVSS part cut to an eighth of a row, 2.28 pJ (signoff sim at tt, circuit of 37302ae). Pending, with three attempts recorded.
    * - C4
      - serious
      - The refresh before a write needed WEN 2.5 ns before its edge.
@@ -194,7 +194,7 @@ Third round
      - serious
      - A read of 0 after 0 showed a 1 at the pins from 0.5 to 2.9 ns after the clock at ss.
      - The replica event clocks the output latch once, gated by RD_EN.
-     - ``read`` over all four data histories, ``read.glitches``. 0 glitches and 0 wrong bits at tt, ss, ff and fs (CI run); the run at sf passes its time-out (pending).
+     - ``read`` over all four data histories, ``read.glitches``. 0 glitches and 0 wrong bits at tt, ss, ff and fs (CI run), and at sf once the macro benches took a transient operating point (signoff sim at sf, circuit of 37302ae).
    * - C7
      - serious
      - The periphery's long lines had no wire load.
@@ -216,7 +216,7 @@ Third round
        NMOS mux, sense node with precharge and keeper, skewed inverter, and two stages for the
        latch setup.
      - ``slice`` under mismatch at every corner (errors, replica_margin_ns) and ``read`` at sf,
-       far cell, 0 after 1. Slice with 10 samples at every corner: every row met (CI run); at tt 0 errors and a replica margin of 0.29 to 0.36 ns. CI now runs tt and ff to save time; the 30-sample set and the read at sf are pending.
+       far cell, 0 after 1. Slice with 10 samples at every corner: every row met (CI run); at tt 0 errors and a replica margin of 0.29 to 0.36 ns. After the replica's VVSS part was scaled, the margin at tt is 0.235 ns at mean - 3 sigma (signoff sim at tt, 10 samples, circuit of 37302ae). The read at sf, 0 after 1, gives 0 wrong bits and 3.05 ns (signoff sim at sf). CI runs the slice at tt and ff to save time; the 30-sample set is pending.
    * - D3
      - serious
      - The energy budget lay below the measured figure.
@@ -232,4 +232,4 @@ Third round
      - The serialised write overran the 4.5 ns high phase at ss.
      - The decode settles during the refresh, the addressed word line stays up, the pulse is
        about twice the write time, precharge starts after the pulse.
-     - ``write`` and ``column`` at ss through the pins. Write at ss through the pins: 0.56 ns write time, 0 sequence errors, column case 6.0% (CI run). The write bench fails its operating point at sf (pending).
+     - ``write`` and ``column`` at ss through the pins. Write at ss through the pins: 0.56 ns write time, 0 sequence errors, column case 6.0% (CI run). At sf, once the macro benches took a transient operating point: 0.45 ns, 0 sequence errors, REF gap 0.28 ns (signoff sim at sf, circuit of 37302ae).

@@ -3,6 +3,8 @@
 
 from pathlib import Path
 
+from gen_decks import nested
+
 HERE = Path(__file__).resolve().parent
 
 PERIOD = 10.0  # ns
@@ -91,13 +93,6 @@ def expected():
         if operation == "read":
             reads.append((index, state[row]))
     return state, reads
-
-
-def nested(function, terms):
-    result = terms[0]
-    for term in terms[1:]:
-        result = f"{function}({result},{term})"
-    return result
 
 
 def deck():

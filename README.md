@@ -78,23 +78,30 @@ registers, and Q holds.
 Every figure below comes from the schematic (ngspice 45, the kit's sg13_lv models, estimated
 wire loads in clads_wires), through the macro pins with the synthesised sequencer in the run.
 The array is drawn and extracted (signoff/clads_array.toml), but the macro benches do not run
-on the extracted array yet (pending list). The runs are the `signoff run` of the CI run on a
-clean clone of the macro as first committed with its sequencer, unless another run is named.
+on the extracted array yet (pending list). Two sets of runs stand behind the figures:
+
+- CI: the `signoff run` of the CI run on a clean clone of the macro as first committed with
+  its sequencer (commit 42aa13d).
+- sim: `signoff sim` runs of the present circuit (commit 37302ae: transient operating point,
+  VVSS hold from the refresh only, replica VVSS at an eighth of a row) at the corner named,
+  run while it was built. The read and replica paths changed after the CI run, so the read,
+  energy and slice figures come from these runs.
+
 Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.32 V 125 C.
 
-| row | limit | figure | where |
+| row | limit | figure | run |
 |---|---|---|---|
-| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | pattern 1: 256; pattern 0 stops at 882 ns (timestep too small) | tt |
-| function at every corner, pattern 0 | 256 of 256 | 256 at ff and fs; ss stops at 693 ns, sf passes its time-out | all |
-| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.94 ns at -40 C, 3.86 ns at 125 C | ss |
-| write time, write word line to flipped node within 10% of its rail | at most 1.5 ns | 0.56 ns (ss), 0.36 (tt), 0.28 (ff), 0.33 (fs); sf fails its operating point | all |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 4.4% (ff), 4.8% (fs); tt, ss, sf not finished | all |
-| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | met (505 to 508 mV in the samples read) | ss |
-| sleep release to first correct read data | at most 10 ns | 9.6 ns worst (ss), 9.5 at ss 125 C; 8.1 tt, 7.4 ff, 8.8 sf, 7.8 fs | all |
-| sleep current, whole macro, CLK running | at most 25 uA | 15.7 uA | ff |
-| read energy, worst data, sequencer included | at most 2 pJ | 2.57 pJ (missed) | tt |
+| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | 256 and 256 (pattern 0 and 1) | sim |
+| function at every corner, pattern 0 | 256 of 256 | 256 at tt; ss stops at 993 ns ("timestep too small", pending); 256 at ff and fs | sim; ff, fs: CI |
+| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.93 ns at ss -40 C, 3.91 ns at ss 125 C; 3.05 ns sf, 2.38 ns tt | sim |
+| write time, write word line to flipped node within 10% of its rail | at most 1.5 ns | 0.56 ns (ss), 0.36 (tt), 0.28 (ff), 0.33 (fs); 0.45 ns (sf) | CI; sf: sim |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.4% (tt); 4.4% (ff), 4.8% (fs); ss not finished | sim; ff, fs: CI |
+| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | met (505 to 508 mV in the samples read) | CI |
+| sleep release to first correct read data | at most 10 ns | 9.6 ns worst (ss), 9.5 at ss 125 C; 8.1 tt, 7.4 ff, 8.8 sf, 7.8 fs | CI |
+| sleep current, whole macro, CLK running | at most 25 uA | 15.7 uA (ff); 4.4 uA (sf) | CI; sf: sim |
+| read energy, worst data, sequencer included | at most 2 pJ | 2.28 pJ (missed) | sim |
 | model agreement, model Vmin, flow slack and routing | | not built | |
-| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 | |
+| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 | CI |
 
 The write time is taken from the rise of WWLA or WWLB, the later of the two signals that open
 the write path. Every word line rises first for the X refresh, which writes nothing, so a
@@ -102,16 +109,16 @@ figure from the word line would count the refresh (1.74 ns at tt in the slice be
 
 The project's own rows:
 
-| row | bound | figure | bench |
+| row | bound | figure | run |
 |---|---|---|---|
-| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at tt, ss, ff, fs | write |
-| gap between refresh and write word lines | at least 0.1 ns | 0.22 ns worst (ff) | write |
-| column half-select, writes of 1 and 0 back to back | at most 10% | 6.0% worst (ss), no wrong bit | column |
-| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 3.5%, 0 | slowclk (ff) |
-| wrong bits and glitches in the read bench | 0 | 0 and 0 at tt, ss, ff, fs | read |
-| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 4.0 ns and 99.7% (wake bench run at tt) | wake |
-| storage cells lost, wrong reads after wake, excursion with the earliest write | 0, 0, 10% | 0, 0, 6.1% worst (ss); sf not finished | retention |
-| slice: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | met at every corner over 10 samples; at tt 0 errors, write time 0.34 to 0.35 ns, margin 0.29 to 0.36 ns | slice |
+| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at tt, ss, ff, fs, and at sf | CI; sf: sim |
+| gap between refresh and write word lines | at least 0.1 ns | 0.22 ns worst (ff); 0.28 ns at sf | CI; sf: sim |
+| column half-select, writes of 1 and 0 back to back | at most 10% | 6.0% worst (ss), no wrong bit | CI |
+| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 3.5%, 0 (ff) | CI |
+| wrong bits and glitches in the read bench | 0 | 0 and 0 at tt, ss and sf | sim |
+| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 4.0 ns and 99.7% at tt | sim of commit c9371ea |
+| storage cells lost, wrong reads after wake, excursion with the earliest write | 0, 0, 10% | 0, 0, 6.1% worst (ss); 0, 0, 5.8% at sf | CI; sf: sim |
+| slice: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors, 0.36 ns, 0.235 ns at tt over 10 samples | sim |
 
 The drawn array (signoff/clads_array.toml, extracted for capacitance): zero DRC errors, LVS
 match, and a far-cell write time of 0.33 ns (tt), 0.53 (ss), 0.24 (ff), 0.39 (sf) and 0.31
@@ -119,13 +126,18 @@ match, and a far-cell write time of 0.33 ns (tt), 0.53 (ss), 0.24 (ff), 0.39 (sf
 the array 48.0 um by 78.4 um, and layout/rules.py finds every N+ area within 2.9 um of a
 substrate tie.
 
+The crossings of the supply, temperature and process ranges (`make crossings`, outside CI) are
+recorded in doc/crossings.rst.
+
 Run times with eight runs sharing the machine (CI run, from the start of the run to the last
 write of each run's files): the pattern runs took 55 minutes (ss, stopped at 693 ns), 57 (tt
 pattern 0, stopped at 882 ns), 74 (fs), 78 (ff) and 80 (tt pattern 1), and sf passed its
-90-minute time-out. The sf runs of read, sleep and retention passed their 30-minute time-out.
-A slice sample took about 1.5 minutes. The array's write bench took about 4 minutes at ss after
-a 1 TOhm shunt was added to it (20 minutes without it). The sign-off of the macro took 7,128 s,
-against a 45-minute aim for the whole CI run.
+90-minute time-out, as did the sf runs of read, sleep and retention their 30-minute time-out in
+source stepping. With the transient operating point (sim, about eight runs on the machine) a
+read run took 5 to 10 minutes at every corner including sf, a retention run about 15 and a
+write run about 10 at sf; a pattern run at tt took about 75 minutes and the ss run stopped after about 63. A slice sample took about 1.5 minutes. The array's write bench took
+about 4 minutes at ss. The sign-off of the macro took 7,128 s in the CI run, against a
+45-minute aim for the whole CI run.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
