@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Types out tb/slice.sp, the one-column bench of the write path and the replica read path."""
 
+import sys
 from pathlib import Path
 
-from gen_decks import nested
-
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from gen_decks import nested  # noqa: E402
 
 PERIOD = 10.0  # ns
 HALF = 5.0
