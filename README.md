@@ -92,10 +92,10 @@ Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.
 | row | limit | figure | run |
 |---|---|---|---|
 | function, typical: bits read back, pattern 0 and 1 | 256 of 256 | 256 and 256 (pattern 0 and 1) | sim |
-| function at every corner, pattern 0 | 256 of 256 | 256 at tt; ss stops at 993 ns ("timestep too small", pending); 256 at ff and fs | sim; ff, fs: CI |
+| function at every corner, pattern 0 | 256 of 256 | 256 at tt, sf, ff and fs; ss stops at 993 ns ("timestep too small", pending) | CI of 91ce050 |
 | read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.93 ns at ss -40 C, 3.91 ns at ss 125 C; 3.05 ns sf, 2.38 ns tt | sim |
 | write time, write word line to flipped node within 10% of its rail | at most 1.5 ns | 0.56 ns (ss), 0.36 (tt), 0.28 (ff), 0.33 (fs); 0.45 ns (sf) | CI; sf: sim |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.4% (tt); 4.4% (ff), 4.8% (fs); ss not finished | sim; ff, fs: CI |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.4% (tt), 5.9% (sf), 4.4% (ff), 4.8% (fs); ss not finished | CI of 91ce050 |
 | write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | met (505 to 508 mV in the samples read) | CI |
 | sleep release to first correct read data | at most 10 ns | 9.6 ns worst (ss), 9.5 at ss 125 C; 8.1 tt, 7.4 ff, 8.8 sf, 7.8 fs | CI |
 | sleep current, whole macro, CLK running | at most 25 uA | 15.7 uA (ff); 4.4 uA (sf) | CI; sf: sim |
@@ -137,7 +137,8 @@ source stepping. With the transient operating point (sim, about eight runs on th
 read run took 5 to 10 minutes at every corner including sf, a retention run about 15 and a
 write run about 10 at sf; a pattern run at tt took about 75 minutes and the ss run stopped after about 63. A slice sample took about 1.5 minutes. The array's write bench took
 about 4 minutes at ss. The sign-off of the macro took 7,128 s in the CI run, against a
-45-minute aim for the whole CI run.
+45-minute aim for the whole CI run. The CI run of 91ce050 on a clean clone took 85 minutes in
+all (the macro's sign-off 5,075 s), with every pattern run but ss finishing, the sf one included.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
