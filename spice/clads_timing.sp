@@ -43,7 +43,7 @@ XRPW1 REPLICA_WL replica_sel_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2
 XRPW2 REPLICA_WL VDDP VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2  ; the refresh pull-up, held off
 XRNW1 REPLICA_WL VDDP replica_s3 VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
 XRNW2 replica_s3 replica_sel_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
-XRPV1 replica_sel replica_sel_n replica_pv VDDP sg13_lv_pmos w=0.15u l=0.14u ; l trimmed so VVSS falls with a real row's
+XRPV1 replica_sel replica_sel_n replica_pv VDDP sg13_lv_pmos w=0.15u l=0.14u ; l trimmed so the event keeps the full copy's timing
 XRPV3 replica_pv STOP VDDP VDDP sg13_lv_pmos w=0.15u l=0.14u
 XRNV1 replica_sel replica_sel_n VSS VSS sg13_lv_nmos w=0.25u l=0.13u
 XRNV3 replica_sel STOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u

@@ -136,7 +136,7 @@ pattern 0, stopped at 882 ns), 74 (fs), 78 (ff) and 80 (tt pattern 1), and sf pa
 source stepping. With the transient operating point (sim, about eight runs on the machine) a
 read run took 5 to 10 minutes at every corner including sf, a retention run about 15 and a
 write run about 10 at sf; a pattern run at tt took about 75 minutes and the ss run stopped after about 63. A slice sample took about 1.5 minutes. The array's write bench took
-about 4 minutes at ss. The sign-off of the macro took 7,128 s in the CI run, against a
+about 4 minutes at ss. The sign-off of the macro took 7,128 s in the CI run of 42aa13d, against a
 45-minute aim for the whole CI run. The CI run of 91ce050 on a clean clone took 85 minutes in
 all (the macro's sign-off 5,075 s), with every pattern run but ss finishing, the sf one included.
 
