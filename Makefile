@@ -33,7 +33,7 @@ signoff: build
 	  [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
 	done; exit $$status
 
-pattern: seq
+pattern: seq gds
 	signoff sim signoff/clads.toml pattern --corner tt
 
 logic:
@@ -48,5 +48,5 @@ pending:
 	@cat signoff/pending
 
 # The crossings of the supply, temperature and process ranges, outside CI (about an hour on two cores).
-crossings: seq
+crossings: seq gds
 	signoff run crossings/clads_crossings.toml -j 2

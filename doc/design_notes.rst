@@ -162,10 +162,30 @@ Sleep clock over its budget
 
 Drawn cell taller than the wire estimate
    The drawn cell is 3.0 um by 4.9 um, against the 2.6 um by 1.9 um that the wire estimate
-   assumed, so the extracted lines are 1.2 to 2.8 times the estimate (BL 33 fF against 12 fF).
-   The replica copies three estimated BL lengths, so on the extracted array it would fire before
-   a nominal cell. The macro benches therefore stay on the schematic array until the cell is
-   compacted or the replica and read path are resized (pending).
+   assumed. In the first drawing the three column lines ran on Metal3 at a 0.45 um pitch, and
+   the C-only extraction gave the BL 33 fF against the 12 fF estimate, 28.6 fF of it to the two
+   write word lines beside it; the WL took 12 of its 23 fF from VVSS, which falls as it rises.
+   The column lines now sit 0.85 um apart and the WL's Metal4 line 1.1 um from VVSS: BL 15.6 fF,
+   WL 18.9 fF, VVSS 12.9 fF, WWLA 21.8 fF and WWLB 19.6 fF at most (``signoff extract`` of the
+   array). The replica's BL is three of these BLs long again (48 fF in ``clads_wires``).
+
+Read access over 4 ns on the extracted array
+   With the macro benches on the extracted array, read access at ss came to 4.03 ns at both
+   ends of the temperature range (3.93 and 3.91 ns on the schematic array). A probe of the ss
+   -40 C run put 0.89 ns between WL_EN and EN_D: the enable tracking copy of the RA3 RA2
+   predecode was followed by four inverters, two of them long-channel, and EN_D rose 0.3 ns
+   after the HIGH lines had settled. The two long-channel stages are gone: 3.83 ns at -40 C and
+   3.74 ns at 125 C, 2.27 ns at tt. In every corner's read run a LOW line still rises 0.13 ns
+   (ff) to 0.31 ns (ss) after the HIGH lines have settled, and a row not read lifts its word
+   line by at most 1.8% of VDD and its VVSS by no more than 0.1%.
+
+Slice replica margin at ff with the registers' lag
+   The slice bench moved RA 0.4 ns after its enables at every corner. After the enable tracking
+   was shortened, its ff runs gave a replica margin of 0.035 ns at worst and 0.006 ns at
+   3 sigma, on the read of row 15 after row 0, where every address bit changes: the HIGH lines
+   then settled after the LOW line, so the real word line rose after the replica's. In the
+   macro's read bench RA trails WL_EN by 0.07 ns (ff) to 0.19 ns (ss -40 C), so the slice now
+   uses 0.2 ns, the slow corner's lag, at every corner.
 
 Benches and simulation
 ----------------------

@@ -28,8 +28,13 @@ LABEL_TYPE = 25
 PIN_TYPE = 2
 
 # LINE POSITIONS IN AN UNMIRRORED CELL
-COLUMN_LINES = {"WWLA": 1050, "BL": 1500, "WWLB": 1950}
-ROW_LINES = {"VVSS": 500, "WL": 1050}
+# Column lines 0.85 um apart and the WL 1.1 um from VVSS: at the first drawing's 0.45 and
+# 0.55 um pitches the BL took 28.6 of its 33 fF from the two write word lines beside it, and
+# the WL 12 of its 23 fF from VVSS, which falls as it rises.
+COLUMN_LINES = {"WWLA": 650, "BL": 1500, "WWLB": 2350}
+ROW_LINES = {"VVSS": 500, "WL": 1600}
+WL_CONTACT_Y = 1050  # the WL's poly contact and via stack up to Metal3
+WWL_CONTACT_Y = 4380  # the write gates' contacts, where Metal2 jogs out to the column lines
 VSS_RAIL_Y = 1570
 CUT = 160  # Cont
 VIA = 190  # Via1 to Via3
@@ -145,13 +150,19 @@ def draw_bit(draw):
     draw.box("Metal2", 800, 2100, 1650, 2300)
     draw.box("Metal2", 305, 2650, 2245, 2850)  # QB to the qb gate
     draw.box("Metal2", 750, 3220, 2700, 3420)  # Q to the q gate
-    for x, y in ((0, 500), (0, 1050), (1500, 550), (1050, 4380), (1950, 4380)):
+    for x, y in ((0, 500), (0, WL_CONTACT_Y), (1500, 550)):
         draw.box("Metal2", x - 250, y - 150, x + 250, y + 150)
         draw.via(2, x, y)
+    for gate_x, name in ((1050, "WWLA"), (1950, "WWLB")):
+        line = COLUMN_LINES[name]
+        draw.box("Metal2", min(gate_x, line) - 250, WWL_CONTACT_Y - 150, max(gate_x, line) + 250,
+                 WWL_CONTACT_Y + 150)
+        draw.via(2, line, WWL_CONTACT_Y)
 
     # METAL3 COLUMN LINES AND METAL4 ROW LINES
     for x in COLUMN_LINES.values():
         draw.box("Metal3", x - 100, 0, x + 100, HEIGHT)
+    draw.box("Metal3", -250, WL_CONTACT_Y - 150, 250, ROW_LINES["WL"] + 150)  # WL riser
     for y in ROW_LINES.values():
         draw.box("Metal3", -250, y - 150, 250, y + 150)
         draw.via(3, 0, y)

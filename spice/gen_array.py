@@ -6,9 +6,11 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire loads in fF, from a cell pitch of about 2.6 um along a row and 1.9 um along a
-# column (42 um rows, 30 um columns) at 0.25 to 0.4 fF/um with neighbour coupling.
-WIRE_FF = {"WL": 12, "VVSS": 14, "WWLA": 10, "WWLB": 10, "BL": 12}
+# Line loads of the drawn array in fF: the C-only extraction of layout/clads_array.py (Magic,
+# through signoff extract) summed over each line's capacitors, worst line of each kind, rounded
+# up. The whole-macro benches simulate the extracted array itself; these figures size the
+# replica's lines and load the slice bench, whose cells are the schematic's.
+ARRAY_LINE_FF = {"WL": 19, "VVSS": 13, "WWLA": 22, "WWLB": 20, "BL": 16}
 # Periphery lines at 0.25 fF/um: predecode and refresh lines run the 30 um of the row
 # drivers, column-group lines the 42 um of the array, the timing block's outputs about 40 um.
 PERIPHERY_FF_PER_UM = 0.25
@@ -74,9 +76,10 @@ def periphery_lines():
     lines += [("precharge", per_um(GROUP_UM), "column-group inputs, across the array"),
               ("wr_int", per_um(GROUP_UM), "column-group inputs, across the array")]
     lines += [("dec", per_um(PREDECODE_UM), "replica decode, as a predecode line"),
-              ("replica_wl", WIRE_FF["WL"], "replica word line, as an array row"),
-              ("replica_vvss", WIRE_FF["VVSS"] / REPLICA_VVSS_SHARE, "replica VVSS, an eighth of an array row"),
-              ("replica_bl", REPLICA_BL_LENGTHS * WIRE_FF["BL"], "replica BL, three array columns long")]
+              ("replica_wl", ARRAY_LINE_FF["WL"], "replica word line, as an array row"),
+              ("replica_vvss", ARRAY_LINE_FF["VVSS"] / REPLICA_VVSS_SHARE,
+               "replica VVSS, an eighth of an array row"),
+              ("replica_bl", REPLICA_BL_LENGTHS * ARRAY_LINE_FF["BL"], "replica BL, three array columns long")]
     lines += [(name, per_um(TIMING_UM), "timing block outputs to the rows, columns and sense")
               for name in ("ref", "write", "stop", "capture")]
     return lines
@@ -85,18 +88,9 @@ def periphery_lines():
 def wires_netlist():
     periphery = periphery_lines()
     text = BANNER + "\n"
-    text += wrap(f".subckt clads_wires {line_ports()} "
-                 + " ".join(net.upper() for net, _, _ in periphery) + " VSS")
-    text += "\n* ARRAY LINES\n"
-    text += "* Dropped once the array is drawn and extracted.\n"
-    for name in ROW_LINES + COLUMN_LINES:
-        count = ROWS if name in ROW_LINES else COLUMNS
-        text += f"\n* {name} {WIRE_FF[name]} fF each\n"
-        for index in range(count):
-            text += f"C{name}{index} {name}{index} VSS {WIRE_FF[name]}f\n"
-
+    text += wrap(".subckt clads_wires " + " ".join(net.upper() for net, _, _ in periphery) + " VSS")
     text += "\n* PERIPHERY LINES\n"
-    text += "* Kept until the periphery is drawn.\n"
+    text += "* Kept until the periphery is drawn. The array's own lines are in its extracted netlist.\n"
     label = None
     for net, farads, group in periphery:
         if group != label:
@@ -104,6 +98,17 @@ def wires_netlist():
             label = group
         text += f"C{net.upper()} {net.upper()} VSS {farads:g}f\n"
     return text + ".ends clads_wires\n"
+
+
+def line_loads(rows, columns, ground="0"):
+    """Capacitors of the drawn array's lines, for a bench whose cells are the schematic's."""
+    text = ""
+    for name in ROW_LINES + COLUMN_LINES:
+        indices = rows if name in ROW_LINES else columns
+        for index in indices:
+            net = f"{name.lower()}{index}"
+            text += f"C{net} {net} {ground} {ARRAY_LINE_FF[name]}f\n"
+    return text
 
 
 def per_um(length):

@@ -6,14 +6,19 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "spice"))
 
+from gen_array import line_loads  # noqa: E402
 from gen_decks import nested  # noqa: E402
 
 PERIOD = 10.0  # ns
 HALF = 5.0
 EDGE = 0.1
 GATE = 0.1  # enables follow CLK by the clock-gate delay
-REGISTER = 0.4  # RA, CA and WD trail the enables by a register delay
+# RA, CA and WD trail the enables by the registers' clock-to-output less the enable buffer:
+# 0.07 ns (ff) to 0.19 ns (ss -40 C) between WL_EN and RA in the read bench of the macro, so
+# 0.2 ns at every corner, the slow corner's lag.
+REGISTER = 0.2
 SAMPLE = 9.0  # pins are sampled late in a read cycle
 
 ROWS = 16
@@ -124,9 +129,11 @@ def deck():
     text += "Xsense sn0 sn1 sn2 sn3 pre_b rd_en capture q0 q1 q2 q3 vdd vdd 0 clads_sense\n"
     text += (f"Xtiming wr_en rd_en pre_b en_d ref write stop capture\n+ {REPLICA_LINES} vdd vdd 0 "
              "clads_timing\n")
-    text += (f"Xwires {rows}\n+ {vvss}\n+ {wwla}\n+ {wwlb}\n+ {bls}\n+ {PREDECODE_LINES} en_d ref_n hold\n"
+    text += (f"Xwires {PREDECODE_LINES} en_d ref_n hold\n"
              f"+ {GROUP_LINES}\n+ precharge wr_int {REPLICA_LINES} ref write stop capture\n"
              "+ 0 clads_wires\n")
+    text += "\n* ARRAY LINE LOADS, from the extracted array\n"
+    text += line_loads(range(ROWS), range(16))
 
     text += "\n* CELLS\n"
     for row in range(ROWS):
