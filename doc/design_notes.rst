@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each design failure met while building CLADS, with its cause and the fix. Figures are from
-schematic runs (ngspice, sg13_lv devices with estimated wire loads) at the corner named.
+runs at the corner named (ngspice, sg13_lv devices): on the schematic array with estimated wire loads, unless a note names the extracted array, on which the macro benches now run.
 
 Cell
 ----
@@ -219,6 +219,23 @@ Operating point of the macro
    5 ns with the supplies on and the preset cells held) converged at sf in seconds, left every
    cell on its rail (largest excursion 3.1%, at a read) and gave the same read figures at tt.
    Every macro bench now uses it.
+
+Macro benches slower on the extracted array
+   The extracted array adds about 14,000 capacitors to the same 2,560 cell devices. With ten
+   runs sharing the machine a read run took about 12 minutes (5 to 10 on the schematic array
+   with eight). KLU in place of Sparse 1.3 had failed the operating point in source stepping;
+   from the transient operating point it converges, and the read run at tt took 4.6 minutes
+   against 9.2 side by side, with access and energy the same to the last printed digit (also
+   at ss and sf, and the wake figures at ss). Every macro deck now uses KLU.
+
+Pattern runs stopping at the first read with KLU
+   In the CI run of b5dcf43 (extracted array, KLU, 1 ns step limit) five of the six pattern runs
+   stopped with "timestep too small" during the first read after the 64 writes (671 to 672 ns
+   at tt, ff and sf, 1.2 to 2.2 ns after the edge) and ss at its ninth read (753 ns); fs ran on.
+   In the last steps the step had grown to about 0.1 ns and the storage nodes sat on their
+   rails. Every other macro bench, with limits of 0.05 to 2 ns, finished at every corner; the
+   read bench, whose reads come without writes before them, runs at 0.1 ns. The pattern bench
+   now runs at a 0.25 ns limit.
 
 Pattern run stopping with "timestep too small"
    In the CI run the pattern bench stopped at 882 ns (tt, pattern 0) and 693 ns (ss), each

@@ -8,8 +8,8 @@ hand calculation. The second round (S1 to S4) worked through the wake sequence, 
 the write controls and the retention of data over sleep. The third round (C1 to C7, D1 to D5)
 read the first whole core as a designer would, with short runs, and then the plan revised after
 it. The tables keep the result and the test or run that now covers each fault. Figures are
-from schematic runs at the corner named; the macro benches do not run on the extracted array
-yet.
+from runs at the corner named; the third round's macro figures come from the CI run of b5dcf43,
+in which every whole-macro bench ran on the extracted array, unless another run is named.
 
 Status says whether the covering run exists and what it showed. A fault whose part is not
 built yet is listed in the pending list of the sign-off configuration.
@@ -175,7 +175,7 @@ Third round
      - The replica ends the read's word line, address and data registers are clocked only on an
        access, and energy is measured on worst data from the macro supply.
      - ``read.energy_pj`` at tt, row 15 all 0 so every BL discharges, sequencer included.
-       Missed: 2.57 pJ at tt (CI run), because a nominal cell still discharges its BL fully before the replica event. With the VVSS hold from the refresh only and the replica's VVSS part cut to an eighth of a row, 2.28 pJ (signoff sim at tt, circuit of 37302ae). Pending, with three attempts recorded.
+       Missed: 2.57 pJ at tt in the CI run of 42aa13d, because a nominal cell still discharges its BL fully before the replica event. With the VVSS hold from the refresh only and the replica's VVSS part cut to an eighth of a row, 2.28 pJ on the schematic array and 2.36 pJ on the extracted one. Pending, with three attempts recorded.
    * - C4
      - serious
      - The refresh before a write needed WEN 2.5 ns before its edge.
@@ -189,18 +189,19 @@ Third round
      - The synthesised sequencer drives the core in every macro bench; figures from the CLK and
        SLEEP pins.
      - ``read`` and ``wake`` at every corner. The access gate of WL_EN was moved onto CLK after
-       the first netlist put 0.67 ns between CLK and WL_EN at ss. Read access from the CLK pin is 3.94 ns at ss -40 C and 3.86 ns at ss 125 C (binding row met, stretch row missed), 2.38 ns at tt, 1.71 ns at ff.
+       the first netlist put 0.67 ns between CLK and WL_EN at ss. On the extracted array, read access from the CLK pin is 3.83 ns at ss -40 C and 3.74 ns at ss 125 C (binding row met, stretch row missed), 2.27 ns at tt, 1.62 ns at ff, after the enable tracking was shortened (design notes); wake 7.35 ns (ff) to 9.47 ns (ss).
    * - C6
      - serious
      - A read of 0 after 0 showed a 1 at the pins from 0.5 to 2.9 ns after the clock at ss.
      - The replica event clocks the output latch once, gated by RD_EN.
-     - ``read`` over all four data histories, ``read.glitches``. 0 glitches and 0 wrong bits at tt, ss, ff and fs (CI run), and at sf once the macro benches took a transient operating point (signoff sim at sf, circuit of 37302ae).
+     - ``read`` over all four data histories, ``read.glitches``. 0 glitches and 0 wrong bits at every corner and at both ss temperatures.
    * - C7
      - serious
      - The periphery's long lines had no wire load.
      - Estimated loads for predecode, column-group, refresh, hold, replica and timing lines in
-       ``clads_wires``.
-     - Every macro bench.
+       ``clads_wires``; the array's own lines come from its extraction, and the replica's lines
+       copy the extracted figures.
+     - Every macro bench, on the extracted array.
    * - D1
      - critical
      - SLEEP is sampled on falling edges, so a release 4.5 ns before a rising edge missed its
@@ -208,7 +209,7 @@ Third round
      - The release must come a register setup before the falling edge that precedes the read
        edge.
      - ``wake`` with a 5.5 ns low phase and the release 0.2 ns before the falling edge, at every
-       corner and at ss 125 C; the logic bench's sweep. Release to data 7.4 ns (ff) to 9.6 ns (ss), 9.5 ns at ss 125 C (CI run); the logic sweep passes.
+       corner and at ss 125 C; the logic bench's sweep. Release to data 7.35 ns (ff) to 9.47 ns (ss), 9.43 ns at ss 125 C; the logic sweep passes.
    * - D2
      - critical
      - A replica inverter on the replica BL fired at 0.52 to 0.62 of the real path's time.
@@ -216,7 +217,7 @@ Third round
        NMOS mux, sense node with precharge and keeper, skewed inverter, and two stages for the
        latch setup.
      - ``slice`` under mismatch at every corner (errors, replica_margin_ns) and ``read`` at sf,
-       far cell, 0 after 1. Slice with 10 samples at every corner: every row met (CI run); at tt 0 errors and a replica margin of 0.29 to 0.36 ns. After the replica's VVSS part was scaled, the margin at tt is 0.235 ns at mean - 3 sigma (signoff sim at tt, 10 samples, circuit of 37302ae). The read at sf, 0 after 1, gives 0 wrong bits and 3.05 ns (signoff sim at sf). CI runs the slice at tt and ff to save time; the 30-sample set is pending.
+       far cell, 0 after 1. Slice with 10 samples at tt and ff, with the extracted line loads and the registers' lag measured in the macro: 0 errors, replica margin 0.24 ns (tt) and 0.16 ns (ff) at mean - 3 sigma. The read at sf, 0 after 1, gives 0 wrong bits and 2.98 ns. CI runs the slice at tt and ff to save time; the 30-sample set at every corner is pending.
    * - D3
      - serious
      - The energy budget lay below the measured figure.

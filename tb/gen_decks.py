@@ -250,10 +250,12 @@ def pattern_bench():
     cycles += [Cycle("read", word) for word in range(64)]
     cycles += [Cycle("idle")]
     saves = pin_saves() + ["v(pattern_marker)"] + storage_nodes()
-    # Most time points sit at edges and the sequencer's transitions; a 1 ns step limit lets the
-    # idle stretches of a cycle go in large steps.
+    # Most time points sit at edges and the sequencer's transitions, so a coarse step limit lets
+    # the idle stretches of a cycle go in large steps. At 1 ns, with KLU on the extracted array,
+    # the runs stopped with "timestep too small" in the first reads; 0.25 ns costs about 14%
+    # more time points.
     text = deck("pattern bench", cycles, state, "", saves, raw="pattern.raw", inverted=True,
-                step=1.0)
+                step=0.25)
     return text, schedule(cycles, state, inverted=True)
 
 

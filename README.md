@@ -26,7 +26,7 @@ The cell and its write assist follow Sinha and Islam, "Low-power half-select fre
  |  clads_columns  precharge, write pull-down, WWLA/WWLB drivers, mux    |
  |  clads_sense    keeper, skewed inverter, latch clocked by the replica |
  |  clads_power    header VDD -> VDDP, clamps, VOK detector              |
- |  clads_wires    estimated wire loads                                  |
+ |  clads_wires    estimated periphery wire loads                        |
  +----------------------------------+------------------------------------+
                                     v
                                   Q0..Q3
@@ -75,33 +75,34 @@ registers, and Q holds.
 
 ## Results
 
-Every figure below comes from the schematic (ngspice 45, the kit's sg13_lv models, estimated
-wire loads in clads_wires), through the macro pins with the synthesised sequencer in the run.
-The array is drawn and extracted (signoff/clads_array.toml), but the macro benches do not run
-on the extracted array yet (pending list). Two sets of runs stand behind the figures:
+Every whole-macro bench (pattern, read, write, column, slowclk, wake, sleep, retention) runs on
+the drawn array's C-only extraction (Magic, through the sign-off's `pex` check), with the
+periphery on its schematic and estimated wire loads for the periphery's long lines
+(clads_wires), through the macro pins with the synthesised sequencer in the run. The slice
+bench uses the schematic cells with the extracted line loads. Figures come from ngspice 45 with
+the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run named in each row:
 
-- CI: the `signoff run` of the CI run on a clean clone of the macro as first committed with
-  its sequencer (commit 42aa13d).
-- sim: `signoff sim` runs of the present circuit (commit 37302ae: transient operating point,
-  VVSS hold from the refresh only, replica VVSS at an eighth of a row) at the corner named,
-  run while it was built. The read and replica paths changed after the CI run, so the read,
-  energy and slice figures come from these runs.
+- CI of b5dcf43: the first CI run with the macro benches on the extracted array. Its pattern
+  runs stopped at the first read with "timestep too small" (see the design notes); every other
+  bench finished.
+- CI of 91ce050: the last CI run with the pattern bench finished, on the schematic array with
+  estimated line loads.
 
 Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.32 V 125 C.
 
-| row | limit | figure | run |
+| row | limit | figure | source, run |
 |---|---|---|---|
-| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | 256 and 256 (pattern 0 and 1) | sim |
-| function at every corner, pattern 0 | 256 of 256 | 256 at tt, sf, ff and fs; ss stops at 993 ns ("timestep too small", pending) | CI of 91ce050 |
-| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.93 ns at ss -40 C, 3.91 ns at ss 125 C; 3.05 ns sf, 2.38 ns tt | sim |
-| write time, write word line to flipped node within 10% of its rail | at most 1.5 ns | 0.56 ns (ss), 0.36 (tt), 0.28 (ff), 0.33 (fs); 0.45 ns (sf) | CI; sf: sim |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.4% (tt), 5.9% (sf), 4.4% (ff), 4.8% (fs); ss not finished | CI of 91ce050 |
-| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | met (505 to 508 mV in the samples read) | CI |
-| sleep release to first correct read data | at most 10 ns | 9.6 ns worst (ss), 9.5 at ss 125 C; 8.1 tt, 7.4 ff, 8.8 sf, 7.8 fs | CI |
-| sleep current, whole macro, CLK running | at most 25 uA | 15.7 uA (ff); 4.4 uA (sf) | CI; sf: sim |
-| read energy, worst data, sequencer included | at most 2 pJ | 2.28 pJ (missed) | sim |
+| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | 256 and 256 (pattern 0 and 1) | schematic, CI of 91ce050 |
+| function at every corner, pattern 0 | 256 of 256 | 256 at tt, sf, ff and fs; ss stopped at 993 ns ("timestep too small", pending) | schematic, CI of 91ce050 |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.4% (tt), 5.9% (sf), 4.4% (ff), 4.8% (fs); ss not finished | schematic, CI of 91ce050 |
+| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.83 ns at ss -40 C, 3.74 ns at ss 125 C (stretch missed); 2.98 sf, 2.27 tt, 1.95 fs, 1.62 ff | extracted, CI of b5dcf43 |
+| write time, write word line to flipped node within 10% of its rail | at most 1.5 ns | 0.62 ns (ss), 0.48 (sf), 0.38 (tt), 0.36 (fs), 0.29 (ff) | extracted, CI of b5dcf43 |
+| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of b5dcf43 |
+| sleep release to first correct read data | at most 10 ns | 9.47 ns worst (ss), 9.43 at ss 125 C; 8.69 sf, 8.00 tt, 7.72 fs, 7.35 ff | extracted, CI of b5dcf43 |
+| sleep current, whole macro, CLK running | at most 25 uA | 15.6 uA (ff); 8.5 fs, 4.8 tt, 4.4 sf, 4.3 ss | extracted, CI of b5dcf43 |
+| read energy, worst data, sequencer included | at most 2 pJ | 2.36 pJ at tt (missed); 1.86 ss, 1.89 sf | extracted, CI of b5dcf43 |
 | model agreement, model Vmin, flow slack and routing | | not built | |
-| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 | CI |
+| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 | RTL, CI of b5dcf43 |
 
 The write time is taken from the rise of WWLA or WWLB, the later of the two signals that open
 the write path. Every word line rises first for the X refresh, which writes nothing, so a
@@ -109,36 +110,31 @@ figure from the word line would count the refresh (1.74 ns at tt in the slice be
 
 The project's own rows:
 
-| row | bound | figure | run |
+| row | bound | figure | source, run |
 |---|---|---|---|
-| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at tt, ss, ff, fs, and at sf | CI; sf: sim |
-| gap between refresh and write word lines | at least 0.1 ns | 0.22 ns worst (ff); 0.28 ns at sf | CI; sf: sim |
-| column half-select, writes of 1 and 0 back to back | at most 10% | 6.0% worst (ss), no wrong bit | CI |
-| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 3.5%, 0 (ff) | CI |
-| wrong bits and glitches in the read bench | 0 | 0 and 0 at tt, ss and sf | sim |
-| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 4.0 ns and 99.7% at tt | sim of commit c9371ea |
-| storage cells lost, wrong reads after wake, excursion with the earliest write | 0, 0, 10% | 0, 0, 6.1% worst (ss); 0, 0, 5.8% at sf | CI; sf: sim |
-| slice: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors, 0.36 ns, 0.235 ns at tt over 10 samples | sim |
+| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of b5dcf43 |
+| gap between refresh and write word lines | at least 0.1 ns | 0.23 ns worst (ff) | extracted, CI of b5dcf43 |
+| column half-select, writes of 1 and 0 back to back | at most 10% | 5.9% worst (ff), no wrong bit at any corner | extracted, CI of b5dcf43 |
+| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 5.8%, 0 (ff) | extracted, CI of b5dcf43 |
+| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, CI of b5dcf43 |
+| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 2.89 ns (ss) and 99.5% worst | extracted, CI of b5dcf43 |
+| storage cells lost, wrong reads after wake, excursion with the earliest write | 0, 0, 10% | 0, 0, 5.7% worst (ff) | extracted, CI of b5dcf43 |
+| slice: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; 0.35 ns and 0.24 ns at tt, 0.28 ns and 0.16 ns at ff, 10 samples each | schematic cells, extracted line loads; CI of b5dcf43 |
 
-The drawn array (signoff/clads_array.toml, extracted for capacitance): zero DRC errors, LVS
-match, and a far-cell write time of 0.33 ns (tt), 0.53 (ss), 0.24 (ff), 0.39 (sf) and 0.31
-(fs) against 1.5 ns, from its `signoff run` while it was drawn. The cell is 3.0 um by 4.9 um,
-the array 48.0 um by 78.4 um, and layout/rules.py finds every N+ area within 2.9 um of a
-substrate tie.
+The drawn array (signoff/clads_array.toml): zero DRC errors, LVS match, and a far-cell write
+time of 0.22 to 0.49 ns (ss) against 1.5 ns on its extraction alone, in the CI run of b5dcf43
+(SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array 48.0 um by 78.4 um (4,320 um2 with its
+ring), and layout/rules.py finds every N+ area within 2.9 um of a substrate tie. The extracted
+lines are at most: BL 15.6 fF, WL 18.9 fF, VVSS 12.9 fF, WWLA 21.8 fF, WWLB 19.6 fF.
 
 The crossings of the supply, temperature and process ranges (`make crossings`, outside CI) are
-recorded in doc/crossings.rst.
+recorded in doc/crossings.rst; they were run on an earlier circuit, with the schematic array.
 
-Run times with eight runs sharing the machine (CI run, from the start of the run to the last
-write of each run's files): the pattern runs took 55 minutes (ss, stopped at 693 ns), 57 (tt
-pattern 0, stopped at 882 ns), 74 (fs), 78 (ff) and 80 (tt pattern 1), and sf passed its
-90-minute time-out, as did the sf runs of read, sleep and retention their 30-minute time-out in
-source stepping. With the transient operating point (sim, about eight runs on the machine) a
-read run took 5 to 10 minutes at every corner including sf, a retention run about 15 and a
-write run about 10 at sf; a pattern run at tt took about 75 minutes and the ss run stopped after about 63. A slice sample took about 1.5 minutes. The array's write bench took
-about 4 minutes at ss. The sign-off of the macro took 7,128 s in the CI run of 42aa13d, against a
-45-minute aim for the whole CI run. The CI run of 91ce050 on a clean clone took 85 minutes in
-all (the macro's sign-off 5,075 s), with every pattern run but ss finishing, the sf one included.
+Run times (CI of b5dcf43, eight or more runs sharing the machine): a read run took 5 to 12
+minutes, a slice sample about 1.5, the array's sign-off about 5; the pattern runs went past 40
+minutes before they stopped, and the fs run, which did not stop, took over 60. The CI run of
+91ce050 (schematic array, Sparse 1.3) took 85 minutes in all, the macro's sign-off 5,075 s,
+against a 45-minute aim.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
