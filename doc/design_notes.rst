@@ -234,8 +234,13 @@ Pattern runs stopping at the first read with KLU
    at tt, ff and sf, 1.2 to 2.2 ns after the edge) and ss at its ninth read (753 ns); fs ran on.
    In the last steps the step had grown to about 0.1 ns and the storage nodes sat on their
    rails. Every other macro bench, with limits of 0.05 to 2 ns, finished at every corner; the
-   read bench, whose reads come without writes before them, runs at 0.1 ns. The pattern bench
-   now runs at a 0.25 ns limit.
+   read bench, whose reads come without writes before them, runs at 0.1 ns. At a 0.25 ns limit
+   (the same decks, run outside CI) tt pattern 0 stopped at 691.7 ns, in its third read, and ss
+   at 732.8 ns, so the limit stays at 1 ns. The runs are deterministic: the CI run of 89a6b24,
+   stopped once this was known, had written the same decks. Not resolved; the pattern rows are on the pending list. Sparse 1.3,
+   under which five of the six runs finished on the schematic array, would take about twice as
+   long on the extracted array (the read bench: 9.2 minutes against 4.6), beyond the pattern
+   bench's time-out.
 
 Pattern run stopping with "timestep too small"
    In the CI run the pattern bench stopped at 882 ns (tt, pattern 0) and 693 ns (ss), each

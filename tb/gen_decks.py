@@ -251,11 +251,10 @@ def pattern_bench():
     cycles += [Cycle("idle")]
     saves = pin_saves() + ["v(pattern_marker)"] + storage_nodes()
     # Most time points sit at edges and the sequencer's transitions, so a coarse step limit lets
-    # the idle stretches of a cycle go in large steps. At 1 ns, with KLU on the extracted array,
-    # the runs stopped with "timestep too small" in the first reads; 0.25 ns costs about 14%
-    # more time points.
+    # the idle stretches of a cycle go in large steps. A 0.25 ns limit did not keep the runs on
+    # the extracted array from stopping in the reads (design notes).
     text = deck("pattern bench", cycles, state, "", saves, raw="pattern.raw", inverted=True,
-                step=0.25)
+                step=1.0)
     return text, schedule(cycles, state, inverted=True)
 
 

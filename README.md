@@ -85,16 +85,16 @@ the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run named
 - CI of b5dcf43: the first CI run with the macro benches on the extracted array. Its pattern
   runs stopped at the first read with "timestep too small" (see the design notes); every other
   bench finished.
-- CI of 91ce050: the last CI run with the pattern bench finished, on the schematic array with
-  estimated line loads.
+- CI of 91ce050: the last CI run with the pattern bench finished at four corners, on the
+  schematic array with estimated line loads and Sparse 1.3.
 
 Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.32 V 125 C.
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | 256 and 256 (pattern 0 and 1) | schematic, CI of 91ce050 |
-| function at every corner, pattern 0 | 256 of 256 | 256 at tt, sf, ff and fs; ss stopped at 993 ns ("timestep too small", pending) | schematic, CI of 91ce050 |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.4% (tt), 5.9% (sf), 4.4% (ff), 4.8% (fs); ss not finished | schematic, CI of 91ce050 |
+| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not met: both runs stop with "timestep too small" at the first read (671.8 ns); 256 and 256 on the schematic array (CI of 91ce050) | extracted, CI of b5dcf43 |
+| function at every corner, pattern 0 | 256 of 256 | 256 at fs; tt, ff and sf stop at the first read, ss at its ninth (pending) | extracted, CI of b5dcf43 |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.6% at fs; not measured where the run stops | extracted, CI of b5dcf43 |
 | read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.83 ns at ss -40 C, 3.74 ns at ss 125 C (stretch missed); 2.98 sf, 2.27 tt, 1.95 fs, 1.62 ff | extracted, CI of b5dcf43 |
 | write time, write word line to flipped node within 10% of its rail | at most 1.5 ns | 0.62 ns (ss), 0.48 (sf), 0.38 (tt), 0.36 (fs), 0.29 (ff) | extracted, CI of b5dcf43 |
 | write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of b5dcf43 |
@@ -131,10 +131,10 @@ The crossings of the supply, temperature and process ranges (`make crossings`, o
 recorded in doc/crossings.rst; they were run on an earlier circuit, with the schematic array.
 
 Run times (CI of b5dcf43, eight or more runs sharing the machine): a read run took 5 to 12
-minutes, a slice sample about 1.5, the array's sign-off about 5; the pattern runs went past 40
-minutes before they stopped, and the fs run, which did not stop, took over 60. The CI run of
-91ce050 (schematic array, Sparse 1.3) took 85 minutes in all, the macro's sign-off 5,075 s,
-against a 45-minute aim.
+minutes, a slice sample about 1.5, the array's sign-off about 5; the pattern runs ran about 40
+to 50 minutes before they stopped, and the fs run, which did not stop, about 64. That CI run
+took 66 minutes in all (the macro's sign-off 3,905 s), against a 45-minute aim. The CI run of
+91ce050 (schematic array, Sparse 1.3) took 85 minutes.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
