@@ -8,7 +8,7 @@ hand calculation. The second round (S1 to S4) worked through the wake sequence, 
 the write controls and the retention of data over sleep. The third round (C1 to C7, D1 to D5)
 read the first whole core as a designer would, with short runs, and then the plan revised after
 it. The tables keep the result and the test or run that now covers each fault. Figures are
-from runs at the corner named; the third round's macro figures come from the CI run of b5dcf43,
+from runs at the corner named; the macro figures come from the clean-clone CI run of b5dcf43,
 in which every whole-macro bench ran on the extracted array, unless another run is named.
 
 Status says whether the covering run exists and what it showed. A fault whose part is not
@@ -45,16 +45,18 @@ built yet is listed in the pending list of the sign-off configuration.
      - Q is the data node and the sense path has an even number of inversions from BL to the
        pin.
      - ``pattern`` compares pins with the written data and prints ``flips``; ``read`` uses
-       different data on each bit. Pattern 0 reads 256 of 256 bits and flips 256 cells at
-       every corner, and pattern 1 does at tt (CI run). The read bench reads 1010 after 0101 on
-       the far word.
+       different data on each bit. On the schematic array pattern 0 read 256 of 256 bits and
+       flipped 256 cells at tt, sf, ff and fs, and pattern 1 did at tt (CI run of 91ce050); on
+       the extracted array only the fs run finishes (256 and 256), the others stop with
+       "timestep too small" (pending). The read bench reads 1010 after 0101 on the far word, with
+       0 wrong bits at every corner.
    * - R3
      - critical
      - A clock running at 100 MHz in sleep draws about 35 uA in the sequencer's registers at ff,
        above the 25 uA limit.
      - A kit clock gate (sg13g2_lgcp_1) ahead of the sequencer's registers, off in sleep.
      - ``sleep`` drives the macro pins with CLK running at 100 MHz through sleep and takes the
-       whole macro supply, sequencer included. 15.7 uA at ff 1.32 V 125 C, 4.8 uA at tt (CI run). The sequencer alone draws 5.5 uA at ff with the clock running, about 4 uA of it the clock into its gates.
+       whole macro supply, sequencer included. 15.6 uA at ff 1.32 V 125 C, 4.8 uA at tt (extracted array). The sequencer alone draws 5.5 uA at ff with the clock running, about 4 uA of it the clock into its gates.
    * - R4
      - serious
      - A VVSS pull-up on VDDP back-feeds the header, the sense precharge meets the BL precharge
@@ -64,8 +66,9 @@ built yet is listed in the pending list of the sign-off configuration.
        gates on VDDP. A small NMOS discharges VDDP in sleep. The wake bench starts from VDDP at
        0 with both the pins and the output latches preset to the inverse of the stored word.
      - ``wake`` at every corner (release_ns, VDDP at clamp release), ``sleep.vddp_v``.
-       Met at every corner. Release to data takes 6.1 ns (ff) to 7.7 ns (ss), VDDP is at
-       99.6 to 99.7% of VDD when the clamps release, and sleep.vddp_v is at most 0.9 mV (ff).
+       Met at every corner. Release to data from the SLEEP pin takes 7.35 ns (ff) to 9.47 ns
+       (ss), VDDP is at 99.5 to 99.7% of VDD when the clamps release, and sleep.vddp_v is at
+       most 1.03 mV (ff).
    * - R5
      - serious
      - With transparent input latches, new write data reached the WWLA/WWLB drivers before
@@ -82,7 +85,7 @@ built yet is listed in the pending list of the sign-off configuration.
      - ``wake.vok_margin_ns`` at every corner, and the logic bench's sweep of the SLEEP release
        across one period in 50 ps steps with VOK delays of 1 to 4 ns (2,400 cases in Icarus, no
        access while VOK was low, no write on the first open edge, smallest VOK lead 1.025 ns).
-       vok_margin_ns is 4.0 ns at tt and at tt 125 C (wake bench run at tt); in the CI run the measure named the wrong VOK net and failed, since mended.
+       vok_margin_ns is 2.89 ns at worst (ss) and 3.84 ns at tt.
    * - R7
      - serious
      - A model of cell current and BL capacitance alone misses the access time by about 40%, and
@@ -158,7 +161,7 @@ Third round
      - Self-timed write pulse in ``clads_timing``: WWLA or WWLB and the BL pull-down end after a
        pulse of about twice the write time, whatever the clock.
      - ``slowclk`` at ff: writes of 1 and 0 in one column with a 1 us clock-high phase,
-       half_select_pct and errors. 3.5% and no wrong bit at ff (CI run).
+       half_select_pct and errors. 5.8% and no wrong bit at ff.
    * - C2
      - serious
      - With DSPS the write VTC is flat, so the static write margin reads the other inverter's
@@ -167,7 +170,7 @@ Third round
        a definition with a known-answer test, and write-ability under mismatch is judged by the
        slice's write time.
      - pytest ``test_flat_write_curve_gives_read_diagonal_crossing`` (0.56 V known answer);
-       ``slice.write_time_ns`` mean + 3 sigma. The known-answer test passes; the slice gives a write time of 0.34 to 0.35 ns over 10 samples at tt (CI run).
+       ``slice.write_time_ns`` mean + 3 sigma. The known-answer test passes; the slice gives a write time of 0.35 ns (tt) and 0.28 ns (ff) at mean + 3 sigma over 10 samples.
    * - C3
      - serious
      - The read bench discharged 6 of 16 BLs. On worst data the core alone takes about 1.74 pJ at
@@ -181,7 +184,7 @@ Third round
      - The refresh before a write needed WEN 2.5 ns before its edge.
      - The refresh runs in the write's own high phase from the registered WEN.
      - Every macro bench changes its inputs 1 ns before the capturing edge; ``column`` at every
-       corner. The column case gives 4.4% (ff) to 6.0% (ss) with no wrong bit at every corner (CI run).
+       corner. The column case gives 5.1% (sf) to 5.9% (ff) with no wrong bit at every corner.
    * - C5
      - serious
      - Timing was taken from the core's ports, so the clock buffer and gate were missing from
@@ -227,10 +230,10 @@ Third round
      - serious
      - CI time: the ss pattern run took 48 minutes and the sequencer adds devices.
      - One input change time per cycle and a 1 ns step limit on the pattern.
-     - Run times in the README. Missed: pattern runs take 55 to over 90 minutes with eight runs sharing the machine (pending ci_time).
+     - Run times in the README. Missed: on the extracted array with KLU the one pattern run that finishes (fs) takes about 64 minutes and the CI run 66 minutes (CI run of b5dcf43), against 30 and 45 (pending ci_time).
    * - D5
      - serious
      - The serialised write overran the 4.5 ns high phase at ss.
      - The decode settles during the refresh, the addressed word line stays up, the pulse is
        about twice the write time, precharge starts after the pulse.
-     - ``write`` and ``column`` at ss through the pins. Write at ss through the pins: 0.56 ns write time, 0 sequence errors, column case 6.0% (CI run). At sf, once the macro benches took a transient operating point: 0.45 ns, 0 sequence errors, REF gap 0.28 ns (signoff sim at sf, circuit of 37302ae).
+     - ``write`` and ``column`` at ss through the pins. Write at ss through the pins: 0.62 ns write time, 0 sequence errors, column case 5.1%; at sf 0.48 ns, 0 sequence errors, REF gap 0.26 ns; the smallest REF gap 0.23 ns (ff).

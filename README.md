@@ -79,12 +79,17 @@ Every whole-macro bench (pattern, read, write, column, slowclk, wake, sleep, ret
 the drawn array's C-only extraction (Magic, through the sign-off's `pex` check), with the
 periphery on its schematic and estimated wire loads for the periphery's long lines
 (clads_wires), through the macro pins with the synthesised sequencer in the run. The slice
-bench uses the schematic cells with the extracted line loads. Figures come from ngspice 45 with
+bench uses the schematic cells with the extracted line loads. The sign-off's table calls these
+rows "met on the schematic" because the periphery has no layout yet. Figures come from ngspice 45 with
 the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run named in each row:
 
 - CI of b5dcf43: the first CI run with the macro benches on the extracted array. Its pattern
   runs stopped at the first read with "timestep too small" (see the design notes); every other
   bench finished.
+- CI of 25cfa45: the CI run of the present state on a clean clone (`.ci/run`, empty HOME, exit
+  0 in 64 minutes: pytest 88 passed, clads SIGNOFF OPEN with every failing item on the pending
+  list, clads_array SIGNOFF PASS). Its decks equal those of b5dcf43 and every figure and stop
+  came out the same, so the rows name b5dcf43.
 - CI of 91ce050: the last CI run with the pattern bench finished at four corners, on the
   schematic array with estimated line loads and Sparse 1.3.
 
@@ -133,7 +138,8 @@ recorded in doc/crossings.rst; they were run on an earlier circuit, with the sch
 Run times (CI of b5dcf43, eight or more runs sharing the machine): a read run took 5 to 12
 minutes, a slice sample about 1.5, the array's sign-off about 5; the pattern runs ran about 40
 to 50 minutes before they stopped, and the fs run, which did not stop, about 64. That CI run
-took 66 minutes in all (the macro's sign-off 3,905 s), against a 45-minute aim. The CI run of
+took 66 minutes in all (the macro's sign-off 3,905 s), and that of 25cfa45 64 minutes (3,814 s),
+against a 45-minute aim. The CI run of
 91ce050 (schematic array, Sparse 1.3) took 85 minutes.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
