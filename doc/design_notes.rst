@@ -171,21 +171,31 @@ Drawn cell taller than the wire estimate
 
 Read access over 4 ns on the extracted array
    With the macro benches on the extracted array, read access at ss came to 4.03 ns at both
-   ends of the temperature range (3.93 and 3.91 ns on the schematic array). A probe of the ss
+   ends of the temperature range (``signoff sim`` of the read bench at ss; 3.93 and 3.91 ns on
+   the schematic array). A probe of the ss
    -40 C run put 0.89 ns between WL_EN and EN_D: the enable tracking copy of the RA3 RA2
    predecode was followed by four inverters, two of them long-channel, and EN_D rose 0.3 ns
    after the HIGH lines had settled. The two long-channel stages are gone: 3.83 ns at -40 C and
-   3.74 ns at 125 C, 2.27 ns at tt. In every corner's read run a LOW line still rises 0.13 ns
+   3.74 ns at 125 C, 2.27 ns at tt (extracted array, CI run of b5dcf43). In every corner's read
+   run (``signoff sim``, the same circuit) a LOW line still rises 0.13 ns
    (ff) to 0.31 ns (ss) after the HIGH lines have settled, and a row not read lifts its word
    line by at most 1.8% of VDD and its VVSS by no more than 0.1%.
 
 Slice replica margin at ff with the registers' lag
    The slice bench moved RA 0.4 ns after its enables at every corner. After the enable tracking
-   was shortened, its ff runs gave a replica margin of 0.035 ns at worst and 0.006 ns at
+   was shortened, its ff runs (``signoff sim``, 10 samples) gave a replica margin of 0.035 ns
+   at worst and 0.006 ns at
    3 sigma, on the read of row 15 after row 0, where every address bit changes: the HIGH lines
    then settled after the LOW line, so the real word line rose after the replica's. In the
    macro's read bench RA trails WL_EN by 0.07 ns (ff) to 0.19 ns (ss -40 C), so the slice now
-   uses 0.2 ns, the slow corner's lag, at every corner.
+   uses 0.2 ns, the slow corner's lag, at every corner: 0.16 ns at 3 sigma at ff (CI run of
+   b5dcf43).
+
+Storage nodes not found in the extracted array
+   The first macro run on the extracted array ignored every ``.ic`` on a cell ("IC on
+   non-existent node") and ngspice found no circuit to run: the extraction is flat, so the
+   cell's net ``xr0c0.q`` is ``xr0c0_q``, and the sign-off renames probes only for an instance
+   at a deck's top level. The deck generator now writes the flat names.
 
 Benches and simulation
 ----------------------
@@ -222,10 +232,10 @@ Operating point of the macro
 
 Macro benches slower on the extracted array
    The extracted array adds about 14,000 capacitors to the same 2,560 cell devices. With ten
-   runs sharing the machine a read run took about 12 minutes (5 to 10 on the schematic array
-   with eight). KLU in place of Sparse 1.3 had failed the operating point in source stepping;
-   from the transient operating point it converges, and the read run at tt took 4.6 minutes
-   against 9.2 side by side, with access and energy the same to the last printed digit (also
+   runs sharing the machine a read run took about 12 minutes (``signoff sim`` at every corner;
+   5 to 10 on the schematic array with eight). KLU in place of Sparse 1.3 had failed the operating point in source stepping;
+   from the transient operating point it converges, and the read deck at tt (as ``signoff sim``
+   wrote it, run by ngspice twice side by side) took 4.6 minutes against 9.2, with access and energy the same to the last printed digit (also
    at ss and sf, and the wake figures at ss). Every macro deck now uses KLU.
 
 Pattern runs stopping at the first read with KLU
