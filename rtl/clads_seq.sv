@@ -22,8 +22,7 @@ module clads_seq (
   logic fall_clk;      // rises at each falling CLK edge while awake
   logic rise_clk;      // CLK while open to accesses, low in sleep
   logic awake;         // low in sleep, high again as soon as SLEEP falls
-  logic open_q;        // the next rising edge may carry a read
-  logic ready_q;
+  logic open_q;        // the next rising edge may carry an access
   logic read_en, write_en, access_en;
   logic access_clk, write_clk, read_clk;
 
@@ -49,20 +48,18 @@ module clads_seq (
     else
       SLP <= 1'b1;
 
-  // Cleared in sleep because their clock stops there. ready_q follows open_q by one falling
-  // edge, so the first rising edge after a release carries reads only.
+  // Cleared in sleep because its clock stops there. It sets at the falling edge that samples
+  // the release and is READY itself, so the first rising edge after it takes reads and writes.
+  // That edge's refresh and read both run once VOK has released the clamps.
   always_ff @(posedge fall_clk or negedge awake)
-    if (!awake) begin
-      open_q  <= 1'b0;
-      ready_q <= 1'b0;
-    end else begin
-      open_q  <= 1'b1;
-      ready_q <= open_q;
-    end
+    if (!awake)
+      open_q <= 1'b0;
+    else
+      open_q <= 1'b1;
 
   // ACCESS CLOCKS
   // A cycle with WEN high is a write, and one that finds READY low does nothing.
-  assign write_en  = WEN & ready_q;
+  assign write_en  = WEN;
   assign read_en   = REN & ~WEN;
   assign access_en = write_en | read_en;
 
@@ -76,7 +73,7 @@ module clads_seq (
   sg13g2_buf_2 u_wr_buf (.X(WR_EN), .A(write_clk));
   sg13g2_buf_2 u_rd_buf (.X(RD_EN), .A(read_clk));
   sg13g2_buf_2 u_pre_buf (.X(PRE_B), .A(rise_clk));
-  sg13g2_buf_2 u_ready_buf (.X(READY), .A(ready_q));
+  sg13g2_buf_2 u_ready_buf (.X(READY), .A(open_q));
 
   // ADDRESS AND DATA REGISTERS
   // Cleared in sleep so that no core input is left unknown after the power-up reset.

@@ -7,7 +7,7 @@
 Xrows RA0 RA1 RA2 RA3 WL_EN stop ref
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VVSS0 VVSS1 VVSS2 VVSS3 VVSS4 VVSS5 VVSS6 VVSS7 VVSS8 VVSS9 VVSS10 VVSS11 VVSS12 VVSS13 VVSS14 VVSS15
-+ en_d low0 low1 low2 low3 high0 high1 high2 high3 ref_n hold VDD VDDP VSS clads_rows
++ en_d wgo low0 low1 low2 low3 high0 high1 high2 high3 ref_n hold VDD VDDP VSS clads_rows
 
 * COLUMNS
 Xcolumns CA0 CA1 WD0 WD1 WD2 WD3 write ref PRE_B
@@ -22,7 +22,7 @@ Xcolumns CA0 CA1 WD0 WD1 WD2 WD3 write ref PRE_B
 Xsense SN0 SN1 SN2 SN3 PRE_B RD_EN capture Q0 Q1 Q2 Q3 VDD VDDP VSS clads_sense
 
 * TIMING
-Xtiming WR_EN RD_EN PRE_B en_d ref write stop capture
+Xtiming WR_EN RD_EN PRE_B en_d ref write stop capture wgo
 + dec replica_wl replica_vvss replica_bl VDD VDDP VSS clads_timing
 
 * POWER
@@ -44,7 +44,7 @@ Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 * PERIPHERY WIRE LOADS
 Xwires low0 low1 low2 low3 high0 high1 high2 high3 en_d ref_n hold
 + sel0 sel1 sel2 sel3 wsel0_n wsel1_n wsel2_n wsel3_n pdn0 pdn1 pdn2 pdn3 pch0 pch1 pch2 pch3
-+ precharge wr_int dec replica_wl replica_vvss replica_bl ref write stop capture
++ precharge wr_int dec replica_wl replica_vvss replica_bl ref write stop capture wgo
 + VSS clads_wires
 
 .ends clads_core

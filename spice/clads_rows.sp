@@ -28,7 +28,7 @@ XNV2 VVSS sel VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12  ; 16 read currents (up t
 .subckt clads_rows RA0 RA1 RA2 RA3 WL_EN STOP REF
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VVSS0 VVSS1 VVSS2 VVSS3 VVSS4 VVSS5 VVSS6 VVSS7 VVSS8 VVSS9 VVSS10 VVSS11 VVSS12 VVSS13 VVSS14 VVSS15
-+ EN_D LOW0 LOW1 LOW2 LOW3 HIGH0 HIGH1 HIGH2 HIGH3 REF_N HOLD VDD VDDP VSS
++ EN_D WGO LOW0 LOW1 LOW2 LOW3 HIGH0 HIGH1 HIGH2 HIGH3 REF_N HOLD VDD VDDP VSS
 
 * INPUT BUFFERS
 XPA0A addr0_n RA0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
@@ -74,39 +74,50 @@ XPHC HOLD hold_n VDDP VDDP sg13_lv_pmos w=6u l=0.13u ng=3    ; 16 VVSS gates, ab
 XNHC HOLD hold_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 
 * PREDECODE RA1 RA0 AND ENABLE
+* WGO holds every LOW line down in a write until the write pulse starts, so the word lines
+* fall when the refresh ends and the addressed one rises again with WWLA or WWLB. It is high
+* all through a read. The fourth stack device is widened so that a read loses little.
 XPL0A low0_n addr1_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL0B low0_n addr0_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL0E low0_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL0E low0_n EN_D low0_t VSS sg13_lv_nmos w=0.9u l=0.13u
-XNL0A low0_t addr1_n low0_s VSS sg13_lv_nmos w=0.9u l=0.13u
-XNL0B low0_s addr0_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XPL0W low0_n WGO VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNL0E low0_n EN_D low0_t VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL0W low0_t WGO low0_w VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL0A low0_w addr1_n low0_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL0B low0_s addr0_n VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPL0C LOW0 low0_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 row NAND inputs + 16-row wire
 XNL0C LOW0 low0_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPL1A low1_n addr1_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL1B low1_n addr0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL1E low1_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL1E low1_n EN_D low1_t VSS sg13_lv_nmos w=0.9u l=0.13u
-XNL1A low1_t addr1_n low1_s VSS sg13_lv_nmos w=0.9u l=0.13u
-XNL1B low1_s addr0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XPL1W low1_n WGO VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNL1E low1_n EN_D low1_t VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL1W low1_t WGO low1_w VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL1A low1_w addr1_n low1_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL1B low1_s addr0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPL1C LOW1 low1_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNL1C LOW1 low1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPL2A low2_n addr1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL2B low2_n addr0_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL2E low2_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL2E low2_n EN_D low2_t VSS sg13_lv_nmos w=0.9u l=0.13u
-XNL2A low2_t addr1 low2_s VSS sg13_lv_nmos w=0.9u l=0.13u
-XNL2B low2_s addr0_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XPL2W low2_n WGO VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNL2E low2_n EN_D low2_t VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL2W low2_t WGO low2_w VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL2A low2_w addr1 low2_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL2B low2_s addr0_n VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPL2C LOW2 low2_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNL2C LOW2 low2_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPL3A low3_n addr1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL3B low3_n addr0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL3E low3_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL3E low3_n EN_D low3_t VSS sg13_lv_nmos w=0.9u l=0.13u
-XNL3A low3_t addr1 low3_s VSS sg13_lv_nmos w=0.9u l=0.13u
-XNL3B low3_s addr0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XPL3W low3_n WGO VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNL3E low3_n EN_D low3_t VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL3W low3_t WGO low3_w VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL3A low3_w addr1 low3_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL3B low3_s addr0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPL3C LOW3 low3_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNL3C LOW3 low3_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 

@@ -1,6 +1,6 @@
 * clads_timing
 
-.subckt clads_timing WR_EN RD_EN PRE_B EN_D REF WRITE STOP CAPTURE
+.subckt clads_timing WR_EN RD_EN PRE_B EN_D REF WRITE STOP CAPTURE WGO
 + DEC REPLICA_WL REPLICA_VVSS REPLICA_BL VDD VDDP VSS
 
 * INPUT BUFFERS
@@ -18,13 +18,16 @@ XPPB pre pre_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XNPB pre pre_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * REPLICA DECODE
-* A copy of a RA1 RA0 predecode gate and its four row NAND loads, from the same EN_D.
+* A copy of a RA1 RA0 predecode gate and its four row NAND loads, from the same EN_D. Its
+* write hold-off input is tied on, so the refresh still sees the decode settle.
 XPDA dec_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPDB dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPDC dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNDA dec_n EN_D dec_t VSS sg13_lv_nmos w=0.9u l=0.13u
-XNDB dec_t VDDP dec_s VSS sg13_lv_nmos w=0.9u l=0.13u
-XNDC dec_s VDDP VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XPDW dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNDA dec_n EN_D dec_t VSS sg13_lv_nmos w=1.2u l=0.13u
+XNDW dec_t VDDP dec_w VSS sg13_lv_nmos w=1.2u l=0.13u
+XNDB dec_w VDDP dec_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNDC dec_s VDDP VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPDD DEC dec_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNDD DEC dec_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XCD1 VSS DEC VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2     ; two more row NAND inputs, NMOS part
@@ -114,8 +117,8 @@ XNK6 CAPTURE capture_n VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 
 * REFRESH
 * The refresh starts with WR_EN and ends once its own delay has passed and the replica
-* decode shows that the row select has settled, so the addressed word line is already held
-* by its select when the refresh pull-up lets go. A latch keeps it ended until WR_EN falls.
+* decode shows that the row select has settled, so the write pulse finds the decode ready.
+* A latch keeps it ended until WR_EN falls.
 XPS1 dsel_n DEC VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ; a row NAND with its HIGH input tied on
 XPS2 dsel_n VDDP VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 XNS1 dsel_n DEC dsel_s VSS sg13_lv_nmos w=1.2u l=0.13u
@@ -190,6 +193,17 @@ XPU7 pulse7 pulse6 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
 XNU7 pulse7 pulse6 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
 XPU8 done pulse7 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNU8 done pulse7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* WGO releases the LOW predecoders at the pulse start, as many stages from gap3 as WRITE, so
+* the addressed word line rises with WWLA or WWLB; it stays high outside writes.
+XPO4 wgo_i wr VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u       ; wgo_i = not wr or start
+XPO5 wgo_i gap3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNO4 wgo_i wr wgo_s VSS sg13_lv_nmos w=0.6u l=0.13u
+XNO5 wgo_s gap3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPO6 wgo_n wgo_i VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNO6 wgo_n wgo_i VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPO7 WGO wgo_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u        ; 4 predecode NAND inputs and 30 um
+XNO7 WGO wgo_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPW1 write_n start VDDP VDDP sg13_lv_pmos w=1u l=0.13u     ; write = start and not done
 XPW2 write_n pulse7 VDDP VDDP sg13_lv_pmos w=1u l=0.13u

@@ -81,7 +81,7 @@ def periphery_lines():
                "replica VVSS, an eighth of an array row"),
               ("replica_bl", REPLICA_BL_LENGTHS * ARRAY_LINE_FF["BL"], "replica BL, three array columns long")]
     lines += [(name, per_um(TIMING_UM), "timing block outputs to the rows, columns and sense")
-              for name in ("ref", "write", "stop", "capture")]
+              for name in ("ref", "write", "stop", "capture", "wgo")]
     return lines
 
 

@@ -8,9 +8,10 @@ HERE = Path(__file__).resolve().parent
 
 PERIOD = 10.0  # ns, 100 MHz
 HIGH = 5.0
+MIN_HIGH = 4.5  # the shortest clock-high phase the macro takes
 EDGE = 0.1  # PWL edge of every bench source
 SETUP = 1.0  # every input changes this long before the rising edge that captures it
-RELEASE = 0.2  # SLEEP falls this long before the falling edge that samples it
+RELEASE = 0.3  # SLEEP falls this long before the falling edge that samples it, the latest legal
 SAMPLE = 9.0  # pins are sampled late in a read cycle
 
 ROWS = 16
@@ -54,8 +55,8 @@ class Cycle:
 
 
 def reset_cycles():
-    """SLEEP high for two cycles from power-up, released before the second falling edge; the
-    first edge after the release carries no write, so it is left idle."""
+    """SLEEP high for two cycles from power-up, released before the second falling edge, and one
+    idle cycle."""
     return [Cycle("sleep"), Cycle("sleep", release=True), Cycle("idle")]
 
 
@@ -298,7 +299,8 @@ def read_bench():
 
 
 def write_bench():
-    """Far cell both polarities, then write w, read w, write w+4, read w+1."""
+    """Far cell both polarities, then write w, read w, write w+4, read w+1, every cycle with the
+    shortest clock-high phase."""
     state = base_state()
     preset(state, FAR_WORD, (0, 0, 0, 0))
     word = 20  # row 5, column select 0; w+4 is row 6 of the same column
@@ -306,26 +308,25 @@ def write_bench():
     second_data = tuple(1 - value for value in first_data)
     cycles = reset_cycles()
     first = len(cycles)
-    cycles += [Cycle("write", FAR_WORD, (1, 1, 1, 1)),
-               Cycle("write", FAR_WORD, (0, 0, 0, 0)),
-               Cycle("idle"),
-               Cycle("write", word, second_data),
-               Cycle("read", word),
-               Cycle("write", word + 4, first_data),
-               Cycle("read", word + 1),
-               Cycle("idle")]
+    short = dict(high=MIN_HIGH, low=PERIOD - MIN_HIGH)
+    cycles += [Cycle("write", FAR_WORD, (1, 1, 1, 1), **short),
+               Cycle("write", FAR_WORD, (0, 0, 0, 0), **short),
+               Cycle("idle", **short),
+               Cycle("write", word, second_data, **short),
+               Cycle("read", word, **short),
+               Cycle("write", word + 4, first_data, **short),
+               Cycle("read", word + 1, **short),
+               Cycle("idle", **short)]
     times, _ = starts(cycles)
     row, column = split_word(FAR_WORD)
     wl = f"{CORE}.wl{row}"
     measures = ""
     names = []
-    # The refresh raises every WL first, and no write path is open until WWLA or WWLB rises,
-    # so the write time starts at the later of the two.
+    # Every WL rises for the refresh and falls at its end; the addressed WL rises a second
+    # time with the write pulse, and the write time starts there.
     for index, written in ((first, 1), (first + 1, 0)):
         start = times[index]
-        wwl = f"{CORE}.wwl{'b' if written else 'a'}{physical_column(0, column)}"
-        measures += f".meas tran wl_c{index} when v({wl})='vdd/2' rise=1 td={start:.1f}n\n"
-        measures += f".meas tran wwl_c{index} when v({wwl})='vdd/2' rise=1 td={start:.1f}n\n"
+        measures += f".meas tran wl_c{index} when v({wl})='vdd/2' rise=2 td={start:.1f}n\n"
         for bit in range(BITS):
             cell_q = cell_node(row, physical_column(bit, column), "q")
             cell_qb = cell_node(row, physical_column(bit, column), "qb")
@@ -335,8 +336,7 @@ def write_bench():
                 names.append(name)
                 measures += (f".meas tran node_{name} when v({node})='{value}' {edge}=1 "
                              f"td={start:.1f}n\n")
-                measures += (f".meas tran {name} param='node_{name}-max(wl_c{index},"
-                             f"wwl_c{index})'\n")
+                measures += f".meas tran {name} param='node_{name}-wl_c{index}'\n"
     worst = nested("max", names)
     measures += f".meas tran time_ns param='1e9*{worst}'\n"
 
@@ -359,6 +359,18 @@ def write_bench():
     gaps.append(f"(ref_on_{first + 1}-wwl_off_{first})")
     gap = nested("min", gaps)
     measures += f".meas tran ref_gap_ns param='1e9*{gap}'\n"
+
+    # What the shortest high phase keeps after the pulse: the addressed WL down against the
+    # falling clock edge, worse of the two far-cell writes
+    lefts = []
+    for index in (first, first + 1):
+        fall = times[index] + cycles[index].high
+        measures += (f".meas tran wl_off_{index} when v({wl})='vdd/2' fall=2 "
+                     f"td={times[index]:.1f}n\n")
+        measures += (f".meas tran clk_fall_{index} when v(clk)='vdd/2' fall=1 "
+                     f"td={fall - 1:.1f}n\n")
+        lefts.append(f"(clk_fall_{index}-wl_off_{index})")
+    measures += f".meas tran phase_left_ns param='1e9*{nested('min', lefts)}'\n"
 
     saves = pin_saves() + storage_nodes() + [f"v({wl})", f"v({CORE}.wl0)",
                                              f"v({CORE}.wwla{column})", f"v({CORE}.wwlb{column})"]
@@ -448,16 +460,16 @@ def sleep_bench():
 
 
 def retention_bench():
-    """Write, sleep until VDDP has collapsed, wake, read on the first edge, write on the
-    second (the earliest the sequencer accepts), read; every storage node against its state."""
+    """Write, sleep until VDDP has collapsed, wake, write on the first edge (the earliest the
+    sequencer accepts), read both words; every storage node against its state."""
     state = base_state()
     cycles = reset_cycles()
     cycles += [Cycle("write", 63, (0, 1, 1, 0)), Cycle("idle")]
     sleep_start = len(cycles)
     cycles += [Cycle("sleep") for _ in range(5)]
     cycles[-1].release = True
-    cycles += [Cycle("read", 63), Cycle("write", 62, (1, 0, 0, 1)), Cycle("read", 0),
-               Cycle("read", 62), Cycle("idle")]
+    cycles += [Cycle("write", 62, (1, 0, 0, 1)), Cycle("read", 63), Cycle("read", 62),
+               Cycle("read", 0), Cycle("idle")]
     times, _ = starts(cycles)
     asleep = times[sleep_start + 4] + 4.5
     release = times[sleep_start + 4] + HIGH - RELEASE
