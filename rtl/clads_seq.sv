@@ -50,12 +50,13 @@ module clads_seq (
 
   // Cleared in sleep because its clock stops there. It sets at the falling edge that samples
   // the release and is READY itself, so the first rising edge after it takes reads and writes.
-  // That edge's refresh and read both run once VOK has released the clamps.
+  // That edge's refresh and read both run once VOK has released the clamps. It loads ~SLEEP, not
+  // 1, so an edge that finds SLEEP high again (and sets SLP) never shows a runt on READY.
   always_ff @(posedge fall_clk or negedge awake)
     if (!awake)
       open_q <= 1'b0;
     else
-      open_q <= 1'b1;
+      open_q <= ~SLEEP;
 
   // ACCESS CLOCKS
   // A cycle with WEN high is a write, and one that finds READY low does nothing.

@@ -9,21 +9,12 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "spice"))
 
 from gen_array import line_loads  # noqa: E402
-from gen_decks import nested  # noqa: E402
+from gen_decks import HIGH, PERIOD, SAMPLE, SETUP, nested, pwl, save_lines  # noqa: E402
 
-PERIOD = 10.0  # ns
-HALF = 5.0
-EDGE = 0.1
-GATE = 0.1  # enables follow CLK by the clock-gate delay
-# RA, CA and WD trail the enables by the registers' clock-to-output less the enable buffer:
-# 0.07 ns (ff) to 0.19 ns (ss -40 C) between WL_EN and RA in the read bench of the macro, so
-# 0.2 ns at every corner, the slow corner's lag.
-REGISTER = 0.2
-SAMPLE = 9.0  # pins are sampled late in a read cycle
+STEP = 1.0  # ns, step limit
 
 ROWS = 16
 FAR_ROW = 15
-NEAR_ROW = 0
 COLUMN = 15  # bit 3 of column select 3, p = 4b + c
 BIT = 3
 SELECT = 3
@@ -34,118 +25,123 @@ GROUP_LINES = ("sel0 sel1 sel2 sel3 wsel0_n wsel1_n wsel2_n wsel3_n pdn0 pdn1 pd
                "pch0 pch1 pch2 pch3")
 REPLICA_LINES = "dec replica_wl replica_vvss replica_bl"
 
-# Cycle list: (operation, row, data). The far cell starts at 0 and every other cell of the
-# column at 1, so the writes of 1 and then 0 meet victims holding 1.
-CYCLES = [("idle", None, None),
-          ("write", FAR_ROW, 1),
-          ("read", FAR_ROW, None),
-          ("write", FAR_ROW, 0),
-          ("read", FAR_ROW, None),
-          ("write", NEAR_ROW, 0),
-          ("read", NEAR_ROW, None),
-          ("read", FAR_ROW, None),
-          ("idle", None, None)]
+# The sequencer's clocking as rtl/clads_seq.sv has it, in the kit cells that synthesis maps it
+# to, without the sleep logic: the gate enables come from the bench. The flops start as the
+# power-up reset leaves them, preset by .ic on their slave latches, so the first access moves
+# the row address from 0 to 15 and the read of 0 sees the register lag of the macro. WD0 to WD2
+# come straight from a bench buffer at 0, which the far-row cells of their columns hold.
+FIRST = 2.0  # ns, first rising edge
+REGISTERS = [("ra0", "a2", "access_clk"), ("ra1", "a3", "access_clk"), ("ra2", "a4", "access_clk"),
+             ("ra3", "a5", "access_clk"), ("ca0", "a0", "access_clk"), ("ca1", "a1", "access_clk"),
+             ("wd3", "d3", "write_clk")]
+GATES = [("rise_clk", "clk", "open"), ("access_clk", "clk", "access"),
+         ("write_clk", "rise_clk", "wen"), ("read_clk", "rise_clk", "ren")]
+ENABLES = [("pre_b", "rise_clk"), ("wl_en", "access_clk"), ("wr_en", "write_clk"),
+           ("rd_en", "read_clk")]
+INPUTS = ["a0", "a1", "a2", "a3", "a4", "a5", "d3", "d_low", "open", "reset_n", "access", "wen",
+          "ren"]
+
+# Accesses to the far cell: (operation, data). It starts at 0 and every other cell of the column
+# at 1, so the writes of 1 and then 0 meet victims holding 1.
+ACCESSES = [("read", None), ("write", 1), ("read", None), ("write", 0)]
 INITIAL = {row: 1 for row in range(ROWS)}
 INITIAL[FAR_ROW] = 0
-
-
-def pwl(events):
-    points = [(0.0, events[0][1])]
-    for time, value in events[1:]:
-        if value == points[-1][1]:
-            continue
-        points.append((time, points[-1][1]))
-        points.append((time + EDGE, value))
-    return "PWL(" + " ".join(f"{time:.3f}n {value}" for time, value in points) + ")"
 
 
 def level(value):
     return "{vdd}" if value else "0"
 
 
+def cycles():
+    """(index, start time, operation, data) of every access."""
+    return [(index, FIRST + index * PERIOD, operation, data)
+            for index, (operation, data) in enumerate(ACCESSES)]
+
+
 def waveforms():
-    names = ["clk", "pre_b", "wl_en", "wr_en", "rd_en", "ra0", "ra1", "ra2", "ra3", "ca0", "ca1",
-             "wd3", "wd_low"]
-    events = {name: [] for name in names}
-    row, data = NEAR_ROW, 0
-    for index, (operation, address, value) in enumerate(CYCLES):
-        start = index * PERIOD
-        access = operation in ("read", "write")
-        if access:
-            row = address
+    events = {name: [(0.0, "0")] for name in ["clk"] + INPUTS}
+    events["open"] = [(0.0, "{vdd}")]
+    events["reset_n"] = [(0.0, "{vdd}")]
+    address = [SELECT & 1, SELECT >> 1] + [(FAR_ROW >> bit) & 1 for bit in range(4)]
+    data = 0
+    for _, start, operation, value in cycles():
+        change = start - SETUP
         if operation == "write":
             data = value
-        events["clk"] += [(start, "{vdd}"), (start + HALF, "0")]
-        events["pre_b"] += [(start + GATE, "{vdd}"), (start + HALF + GATE, "0")]
-        events["wl_en"] += [(start + GATE, level(access)), (start + HALF + GATE, "0")]
-        events["wr_en"] += [(start + GATE, level(operation == "write")), (start + HALF + GATE, "0")]
-        events["rd_en"] += [(start + GATE, level(operation == "read")), (start + HALF + GATE, "0")]
-        settle = start + GATE + REGISTER
-        for bit in range(4):
-            events[f"ra{bit}"].append((settle, level((row >> bit) & 1)))
-        events["ca0"].append((settle, level(SELECT & 1)))
-        events["ca1"].append((settle, level(SELECT >> 1)))
-        events["wd3"].append((settle, level(data)))
-        events["wd_low"].append((settle, "0"))
+        for bit in range(6):
+            events[f"a{bit}"].append((change, level(address[bit])))
+        events["d3"].append((change, level(data)))
+        events["access"].append((change, "{vdd}"))
+        events["ren"].append((change, level(operation == "read")))
+        events["wen"].append((change, level(operation == "write")))
+        events["clk"] += [(start, "{vdd}"), (start + HIGH, "0")]
     return events
 
 
 def expected():
-    """Stored value after each cycle and the pin value read in each read cycle."""
+    """Stored value at the end and (index, start, value) of each read."""
     state = dict(INITIAL)
     reads = []
-    for index, (operation, row, value) in enumerate(CYCLES):
+    for index, start, operation, value in cycles():
         if operation == "write":
-            state[row] = value
-        if operation == "read":
-            reads.append((index, state[row]))
+            state[FAR_ROW] = value
+        else:
+            reads.append((index, start, state[FAR_ROW]))
     return state, reads
 
 
 def deck():
     events = waveforms()
     final, reads = expected()
+    stop = cycles()[-1][1] + PERIOD
     text = "* CLADS slice bench\n" + BANNER
-    text += "* One column of the array (column 15) with its own row, column, sense and timing blocks.\n"
-    text += "* VDDP is tied to VDD, as the header is not part of the slice.\n\n"
 
-    text += "* SUPPLIES\nVDD vdd 0 {vdd}\nVBENCH vbench 0 {vdd}\n\n"
+    text += "\n* SUPPLIES\nVDD vdd 0 {vdd}\nVBENCH vbench 0 {vdd}\n\n"
 
     text += "* INPUT DRIVERS\n"
     for name, wave in events.items():
         text += f"V{name} {name}_source 0 {pwl(wave)}\n"
         text += f"Xdrive_{name} {name} {name}_source vbench 0 sg13g2_buf_2\n"
 
+    text += "\n* SEQUENCER\n"
+    for clock, source, enable in GATES:
+        text += f"Xgate_{clock} {clock} {source} {enable} vdd 0 sg13g2_lgcp_1\n"
+    for enable, clock in ENABLES:
+        text += f"Xbuffer_{enable} {enable} {clock} vdd 0 sg13g2_buf_2\n"
+    for output, data, clock in REGISTERS:
+        text += f"Xflop_{output} {output} {clock} {data} reset_n vdd 0 sg13g2_dfrbpq_1\n"
+
     rows = " ".join(f"wl{row}" for row in range(ROWS))
     vvss = " ".join(f"vvss{row}" for row in range(ROWS))
     bls = " ".join(f"bl{column}" for column in range(16))
     wwla = " ".join(f"wwla{column}" for column in range(16))
     wwlb = " ".join(f"wwlb{column}" for column in range(16))
-    text += "\n* BLOCKS\n"
+    text += "\n* BLOCKS\n* VDDP is tied to VDD, as the header is not part of the slice.\n"
     text += (f"Xrows ra0 ra1 ra2 ra3 wl_en stop ref\n+ {rows}\n+ {vvss}\n"
-             f"+ en_d {ROW_LINES} vdd vdd 0 clads_rows\n")
-    text += (f"Xcolumns ca0 ca1 wd_low wd_low wd_low wd3 write ref pre_b\n+ {bls}\n+ {wwla}\n+ {wwlb}\n"
-             f"+ sn0 sn1 sn2 sn3\n+ {GROUP_LINES}\n+ precharge wr_int vdd vdd 0 clads_columns\n")
+             f"+ en_d wgo {ROW_LINES} vdd vdd 0 clads_rows\n")
+    text += (f"Xcolumns ca0 ca1 d_low d_low d_low wd3 write ref pre_b\n"
+             f"+ {bls}\n+ {wwla}\n+ {wwlb}\n+ sn0 sn1 sn2 sn3\n+ {GROUP_LINES}\n"
+             "+ precharge wr_int vdd vdd 0 clads_columns\n")
     text += "Xsense sn0 sn1 sn2 sn3 pre_b rd_en capture q0 q1 q2 q3 vdd vdd 0 clads_sense\n"
-    text += (f"Xtiming wr_en rd_en pre_b en_d ref write stop capture\n+ {REPLICA_LINES} vdd vdd 0 "
-             "clads_timing\n")
+    text += (f"Xtiming wr_en rd_en pre_b en_d ref write stop capture wgo\n+ {REPLICA_LINES} "
+             "vdd vdd 0 clads_timing\n")
     text += (f"Xwires {PREDECODE_LINES} en_d ref_n hold\n"
-             f"+ {GROUP_LINES}\n+ precharge wr_int {REPLICA_LINES} ref write stop capture\n"
+             f"+ {GROUP_LINES}\n+ precharge wr_int {REPLICA_LINES} ref write stop capture wgo\n"
              "+ 0 clads_wires\n")
     text += "\n* ARRAY LINE LOADS, from the extracted array\n"
     text += line_loads(range(ROWS), range(16))
 
     text += "\n* CELLS\n"
     for row in range(ROWS):
-        text += (f"Xr{row} wl{row} vvss{row} wwla{COLUMN} wwlb{COLUMN} bl{COLUMN} vdd 0 clads_cell\n")
+        text += f"Xr{row} wl{row} vvss{row} wwla{COLUMN} wwlb{COLUMN} bl{COLUMN} vdd 0 clads_cell\n"
     text += "* The rest of the far row, holding 0, so that its VVSS carries every read current.\n"
     for column in range(15):
         text += (f"Xf{column} wl{FAR_ROW} vvss{FAR_ROW} wwla{column} wwlb{column} bl{column} vdd 0 "
                  f"clads_cell\n")
 
     text += "\n* OUTPUT LOADS\n"
-    for bit in range(4):
-        text += f"Xload_q{bit} q{bit}_load q{bit} vbench 0 sg13g2_buf_4\nCq{bit} q{bit} 0 10f\n"
+    for name in ("q0", "q1", "q2", "q3"):
+        text += f"Xload_{name} {name}_load {name} vbench 0 sg13g2_buf_4\nC{name} {name} 0 10f\n"
 
     text += "\n* INITIAL STATE\n"
     terms = []
@@ -157,65 +153,60 @@ def deck():
     for start in range(0, 15, 5):
         text += ".ic " + " ".join(f"v(xf{column}.q)=0 v(xf{column}.qb)={{vdd}}"
                                   for column in range(start, start + 5)) + "\n"
+    terms = [f"v(xflop_{output}.net5)=0 v(xflop_{output}.net2)={{vdd}}"
+             for output, _, _ in REGISTERS]
+    for start in range(0, len(terms), 4):
+        text += ".ic " + " ".join(terms[start:start + 4]) + "\n"
 
-    # Gmin stepping stays on: with source stepping alone one fast, cold mismatch sample
-    # found no operating point.
-    text += "\n* ANALYSIS\n.options method=gear rshunt=1e12\n"
-    saves = ["v(q3)", "v(xsense.en)", "v(xsense.xbit3.out)", f"v(wwla{COLUMN})",
-             f"v(wwlb{COLUMN})"] + [f"v(wl{row})" for row in (NEAR_ROW, FAR_ROW)]
-    saves += [f"v(xr{row}.q)" for row in range(ROWS)] + [f"v(xr{row}.qb)" for row in range(ROWS)]
-    text += ".save " + " ".join(saves[:8]) + "\n"
-    for start in range(8, len(saves), 8):
-        text += "+ " + " ".join(saves[start:start + 8]) + "\n"
+    # KLU in place of Sparse 1.3: 33 s of CPU against 38 s at tt, with the same figures.
+    text += "\n* ANALYSIS\n.options method=gear rshunt=1e12 klu\n"
+    saves = ["v(q3)", "v(xsense.en)", "v(xsense.xbit3.out)", f"v(wl{FAR_ROW})"]
+    saves += [f"v(xr{row}.{node})" for row in range(ROWS) for node in ("q", "qb")]
+    text += save_lines(saves)
 
     text += "\n* MEASUREMENTS\n"
     checks = []
-    for index, value in reads:
+    for index, start, value in reads:
         name = f"pin_c{index}"
-        text += f".meas tran {name} find v(q{BIT}) at={index * PERIOD + SAMPLE:.1f}n\n"
+        text += f".meas tran {name} find v(q{BIT}) at={start + SAMPLE:.1f}n\n"
         checks.append(f"({name}<vdd/2)" if value else f"({name}>vdd/2)")
-    end = len(CYCLES) * PERIOD - 0.5
     for row in range(ROWS):
         name = f"cell_r{row}"
-        text += f".meas tran {name} find v(xr{row}.q) at={end:.1f}n\n"
+        text += f".meas tran {name} find v(xr{row}.q) at={stop - 0.5:.1f}n\n"
         checks.append(f"({name}<vdd/2)" if final[row] else f"({name}>vdd/2)")
     text += f".meas tran errors param='{'+'.join(checks)}'\n"
 
-    # The word line of the addressed row is already high from the refresh, so the write is
-    # timed from the write word line, which opens the write path last.
-    times, wl_times = [], []
-    for index, (operation, row, value) in enumerate(CYCLES):
+    # The write time starts at the far WL's second rise, the one of the write pulse. That rise
+    # must come in the high phase, so a WL that stays up from the refresh fails the measure.
+    times = []
+    for index, start, operation, value in cycles():
         if operation != "write":
             continue
-        start = index * PERIOD
-        wwl = f"wwlb{COLUMN}" if value else f"wwla{COLUMN}"
-        falling, rising = (f"xr{row}.qb", f"xr{row}.q") if value else (f"xr{row}.q", f"xr{row}.qb")
+        wl = f"wl_c{index}"
+        text += (f".meas tran {wl} when v(wl{FAR_ROW})='vdd/2' rise=2 td={start:.1f}n "
+                 f"to={start + HIGH:.1f}n\n")
+        q, qb = f"xr{FAR_ROW}.q", f"xr{FAR_ROW}.qb"
+        falling, rising = (qb, q) if value else (q, qb)
         for node, target, edge in ((falling, "0.1*vdd", "fall"), (rising, "0.9*vdd", "rise")):
-            name = f"tw_c{index}_{edge}"
-            text += (f".meas tran {name} trig v({wwl}) val='vdd/2' rise=1 td={start:.1f}n "
-                     f"targ v({node}) val='{target}' {edge}=1 td={start:.1f}n\n")
-            times.append(name)
-            name = f"twl_c{index}_{edge}"
-            text += (f".meas tran {name} trig v(wl{row}) val='vdd/2' rise=1 td={start:.1f}n "
-                     f"targ v({node}) val='{target}' {edge}=1 td={start:.1f}n\n")
-            wl_times.append(name)
+            name = f"node_c{index}_{edge}"
+            text += (f".meas tran {name} when v({node})='{target}' {edge}=1 td={start:.1f}n "
+                     f"to={start + PERIOD:.1f}n\n")
+            times.append(f"({name}-{wl})")
     text += f".meas tran write_time_ns param='1e9*{nested('max', times)}'\n"
-    text += f".meas tran write_time_wl_ns param='1e9*{nested('max', wl_times)}'\n"
 
     # Reads of 0: the sense output rises, and the latch must open after it.
     margins = []
-    for index, value in reads:
+    for index, start, value in reads:
         if value:
             continue
-        start = index * PERIOD
         text += (f".meas tran out_c{index} when v(xsense.xbit3.out)='vdd/2' rise=1 "
                  f"td={start:.1f}n\n")
         text += f".meas tran open_c{index} when v(xsense.en)='vdd/2' rise=1 td={start:.1f}n\n"
         margins.append(f"(open_c{index}-out_c{index})")
     text += f".meas tran replica_margin_ns param='1e9*{nested('min', margins)}'\n"
 
-    text += "\n.control\nset num_threads=1\n"
-    text += f"tran 10p {len(CYCLES) * PERIOD:.1f}n 0 0.1n\n"
+    text += "\n.control\nset num_threads=1\noptran 0 0 0 50p 5n 0\n"
+    text += f"tran 10p {stop:.1f}n 0 {STEP}n\n"
     text += "quit\n.endc\n.end\n"
     return text
 

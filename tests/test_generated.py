@@ -62,7 +62,7 @@ def test_inputs_change_once_a_cycle_a_setup_ahead_of_the_edge():
     changes = set()
     for name in generator.INPUTS:
         changes |= {time for time, _ in events[name]}
-    release = 10.0 + 5.0 - 0.2
+    release = 10.0 + 5.0 - 0.3  # the latest legal release, a register setup before the edge
     assert changes == {0.0, 9.0, 19.0, 29.0, 39.0, release}
     assert events["wen"][3] == (29.0, "{vdd}") and events["ren"][4] == (39.0, "{vdd}")
     # word 5 is row 1, column select 1: A0 = 1, A1 = 0, A2 = 1

@@ -50,6 +50,17 @@ def test_result_unknowns_expected():
         result("logic_result_reset.txt")
 
 
+def test_sweep_cases():
+    assert logic.parse_sweep((CASES / "logic_result_pass.txt").read_text()) == 2400
+
+
+@pytest.mark.parametrize("name", ["logic_result_missing.txt", "logic_sweep_empty.txt",
+                                  "logic_sweep_garbled.txt"])
+def test_sweep_broken(name):
+    with pytest.raises(logic.BenchError):
+        logic.parse_sweep((CASES / name).read_text())
+
+
 # SPICE NETLIST
 ORDER = ["CLK", "A0", "A1", "SLP"]
 

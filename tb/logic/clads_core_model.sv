@@ -47,22 +47,31 @@ module clads_core_model (
   endtask
 
   // VOK
+  // Releases are counted so that a sleep entered and left again inside the delay cannot let the
+  // earlier release raise VOK too soon.
+  integer release_count = 0;
+
   initial VOK = 1'b0;
 
   always @(SLP) begin
+    release_count = release_count + 1;
     if (SLP !== 1'b0)
       VOK = 1'b0;
     else
-      fork : vok_delay
-        begin
-          #(vok_delay_ns);
-          if (SLP === 1'b0) begin
-            VOK = 1'b1;
-            vok_rise = $realtime;
-          end
-        end
-      join_none
+      raise_vok(release_count);
   end
+
+  task automatic raise_vok(input integer count);
+    fork
+      begin
+        #(vok_delay_ns);
+        if (SLP === 1'b0 && count == release_count) begin
+          VOK = 1'b1;
+          vok_rise = $realtime;
+        end
+      end
+    join_none
+  endtask
 
   // ACCESS
   always @(posedge WL_EN) begin
@@ -77,13 +86,16 @@ module clads_core_model (
     integer id;
     logic [5:0] address;
     logic [3:0] data;
-    logic is_write, is_read;
+    logic is_write, is_read, clamped;
     id = access_id + 1;
     access_id = id;
+    clamped = 1'b1;
     if (VOK !== 1'b1)
       flag("access while VOK is low");
     else if ($realtime - vok_rise < 1.0)
       flag("VOK less than 1 ns ahead of an access");
+    else
+      clamped = 1'b0;
     if (SLP !== 1'b0)
       flag("access while SLP is high");
     if (write_active || read_active)
@@ -106,9 +118,14 @@ module clads_core_model (
         data = WD;
         if ($isunknown(address) || (is_write && $isunknown(data)))
           flag("unknown address or data at an access");
+        // The first edge after a wake writes as any other, but its refresh and pulse, like a read,
+        // need the clamps released. An access without a 1 ns VOK lead leaves the word or Q unknown.
         if (is_write) begin
           #(write_ns - address_ns);
-          if (WL_EN !== 1'b1 || WR_EN !== 1'b1 || PRE_B !== 1'b1 || SLP !== 1'b0) begin
+          if (clamped) begin
+            if (!$isunknown(address))
+              memory[address] = 4'bxxxx;
+          end else if (WL_EN !== 1'b1 || WR_EN !== 1'b1 || PRE_B !== 1'b1 || SLP !== 1'b0) begin
             flag("write cut short");
             if (!$isunknown(address))
               memory[address] = 4'bxxxx;
@@ -127,7 +144,9 @@ module clads_core_model (
           write_active = 1'b0;
         end else if (is_read) begin
           #(read_ns - address_ns);
-          if (WL_EN !== 1'b1 || RD_EN !== 1'b1 || PRE_B !== 1'b1 || SLP !== 1'b0) begin
+          if (clamped) begin
+            Q = 4'bxxxx;
+          end else if (WL_EN !== 1'b1 || RD_EN !== 1'b1 || PRE_B !== 1'b1 || SLP !== 1'b0) begin
             flag("read cut short");
             Q = 4'bxxxx;
           end else if (address !== {RA, CA}) begin

@@ -29,8 +29,7 @@ module clads_seq_tb;
   logic [3:0] expected_memory [0:63];
   logic [3:0] expected_q = 4'bxxxx;
   logic       expected_slp = 1'b1;
-  logic       expected_open = 1'b0;
-  logic       expected_ready = 1'b0;
+  logic       expected_open = 1'b0;       // READY, and the next rising edge takes accesses
   logic       checking = 1'b0;
   logic       release_pending = 1'b0;
   integer     failures = 0;
@@ -39,6 +38,10 @@ module clads_seq_tb;
   // figures of the last cycle, for the sweep
   logic       cycle_read, cycle_write, cycle_ready;
 
+  // release window around a falling edge
+  real        setup_ns = 0.3;
+  real        hold_ns = 0.2;
+
   task automatic fail(input string message);
     failures = failures + 1;
     if (failures <= 20)
@@ -46,6 +49,11 @@ module clads_seq_tb;
   endtask
 
   always @(negedge SLEEP) expected_slp = 1'b0;
+
+  // READY rises only at a falling edge that finds SLEEP low, never as a runt
+  always @(posedge READY)
+    if (checking && SLEEP !== 1'b0)
+      fail("READY rose while SLEEP was high");
 
   // One clock cycle. Inputs change 1 ns before the rising edge. A release_ns at or above zero
   // drops SLEEP that long after the rising edge instead.
@@ -65,9 +73,9 @@ module clads_seq_tb;
     #1.0;
 
     // rising edge
-    if (checking && READY !== expected_ready)
-      fail($sformatf("READY %b before the rising edge, expected %b", READY, expected_ready));
-    expect_write = wen && expected_ready;
+    if (checking && READY !== expected_open)
+      fail($sformatf("READY %b before the rising edge, expected %b", READY, expected_open));
+    expect_write = wen && expected_open;
     expect_read = ren && !wen && expected_open;
     cycle_ready = READY;
     reads = core.reads;
@@ -124,12 +132,10 @@ module clads_seq_tb;
     // falling edge
     CLK = 1'b0;
     if (!expected_slp) begin
-      expected_ready = expected_open;
       expected_open = 1'b1;
       if (SLEEP) begin
         expected_slp = 1'b1;
         expected_open = 1'b0;
-        expected_ready = 1'b0;
       end
     end
 
@@ -153,7 +159,6 @@ module clads_seq_tb;
     repeat (2) cycle(1'b0, 1'b0, '0, '0, 1'b1);
     expected_slp = 1'b1;
     expected_open = 1'b0;
-    expected_ready = 1'b0;
     checking = 1'b1;
   endtask
 
@@ -202,17 +207,37 @@ module clads_seq_tb;
     for (int i = 0; i < 10; i++)
       cycle(1'(i), 1'(i >> 1), 6'(i * 5), 4'(i), 1'b1);
 
+    // a release withdrawn within one high phase, outside the window: no wake, no READY
+    fork
+      begin
+        #3.0 SLEEP = 1'b0;
+        #1.5 SLEEP = 1'b1;
+        #1.6 expected_slp = 1'b1;
+      end
+    join_none
+    cycle(1'b0, 1'b0, 6'd0, 4'h0, 1'b1);
+    cycle(1'b0, 1'b0, 6'd0, 4'h0, 1'b1);
+
     // release in the low phase; a write on every edge after it
     for (int i = 0; i < 4; i++)
       cycle(1'b0, 1'b1, 6'd12, 4'(i + 3), 1'b0);
     cycle(1'b1, 1'b0, 6'd12, 4'h0, 1'b0);
 
-    // release in the high phase; reads from the first edge
+    // release in the high phase; a write on the first edge, then reads
     cycle(1'b0, 1'b0, 6'd0, 4'h0, 1'b1);
     cycle(1'b0, 1'b0, 6'd0, 4'h0, 1'b1);
     cycle(1'b0, 1'b0, 6'd0, 4'h0, 1'b1, 5.0, 5.0, 2.0);
+    cycle(1'b0, 1'b1, 6'd13, 4'h6, 1'b0);
+    cycle(1'b1, 1'b0, 6'd13, 4'h0, 1'b0);
     for (int w = 0; w < 4; w++)
       cycle(1'b1, 1'b0, 6'(w), 4'h0, 1'b0);
+
+    // the same with both enables on the first edge
+    cycle(1'b0, 1'b0, 6'd0, 4'h0, 1'b1);
+    cycle(1'b0, 1'b0, 6'd0, 4'h0, 1'b1);
+    cycle(1'b0, 1'b0, 6'd0, 4'h0, 1'b1, 5.0, 5.0, 4.5);
+    cycle(1'b1, 1'b1, 6'd14, 4'hC, 1'b0);
+    cycle(1'b1, 1'b0, 6'd14, 4'h0, 1'b0);
 
     // clock stopped in sleep, release while stopped
     cycle(1'b0, 1'b0, 6'd0, 4'h0, 1'b1);
@@ -243,11 +268,11 @@ module clads_seq_tb;
         sleep = 1'b1;
       else if (sleep && roll < 300) begin
         sleep = 1'b0;
-        // release either with the other inputs or inside the cycle, clear of both edges
+        // release either with the other inputs or inside the cycle, outside the window
         if ($urandom % 2)
           release_ns = 0.05 + ($urandom % 1000) * (high_ns + low_ns - 1.15) / 1000.0;
-        if (release_ns >= high_ns - 0.05 && release_ns <= high_ns + 0.05)
-          release_ns = high_ns + 0.1;
+        if (release_ns > high_ns - setup_ns && release_ns < high_ns + hold_ns)
+          release_ns = high_ns + hold_ns;
       end
       cycle(($urandom % 3) == 0, ($urandom % 3) == 0, 6'($urandom), 4'($urandom), sleep,
             high_ns, low_ns, release_ns);
@@ -258,71 +283,90 @@ module clads_seq_tb;
   endtask
 
   // SLEEP RELEASE SWEEP
-  // Datasheet rule: a release at least setup_ns before a falling edge opens the next rising
-  // edge to reads, one at least hold_ns after it waits one more cycle, and the first open edge
-  // carries no write. Releases inside the window may go either way.
-  real setup_ns = 0.2;
-  real hold_ns = 0.1;
-  real vok_margin_ns = 1.0e9;
+  // A release at least setup_ns before the falling edge opens the next rising edge, one at
+  // least hold_ns after it the edge after that. A release inside the window may open either, but
+  // READY must still tell the host which one it was.
+  real    vok_lead_ns = 1.0e9;
   integer sweep_cases = 0;
   integer opened [1:2] = '{0, 0};
 
+  // A read shows only if the word differs from the Q that it replaces.
+  function automatic integer differing_word(input integer start);
+    for (int offset = 0; offset < 64; offset++)
+      if (expected_memory[(start + offset) % 64] !== expected_q)
+        return (start + offset) % 64;
+    return start % 64;
+  endfunction
+
   task automatic sweep();
-    integer first, expected_first, address;
-    real offset_ns;
-    logic seen_read [1:4];
-    logic seen_write [1:4];
-    logic seen_ready [1:4];
+    integer first, earliest, latest, address;
+    real release_ns;
+    logic [3:0] data, q_before, word_before;
+    logic took_effect, no_effect;
+    string outcome;
     power_up();
     wake();
     fill(5);
     for (int delay = 1; delay <= 4; delay++) begin
       core.vok_delay_ns = delay;
       for (int step = 0; step < 200; step++) begin
-        offset_ns = 0.025 + step * 0.05;
-        expected_first = (offset_ns <= 5.0 - setup_ns) ? 1 : (offset_ns >= 5.0 + hold_ns) ? 2 : 0;
+        release_ns = 0.025 + step * 0.05;
+        earliest = (release_ns < 5.0 + hold_ns) ? 1 : 2;
+        latest = (release_ns <= 5.0 - setup_ns) ? 1 : 2;
 
-        // probe 0 reads, probe 1 writes, probe 2 asks for both
+        // probe 0 reads, probe 1 writes, probe 2 asks for both and must write
         for (int probe = 0; probe < 3; probe++) begin
-          address = (step + probe) % 64;
           cycle(1'b0, 1'b0, '0, '0, 1'b1);
           cycle(1'b0, 1'b0, '0, '0, 1'b1);
-          cycle(1'b0, 1'b0, '0, '0, 1'b1, 5.0, 5.0, offset_ns);
-          for (int index = 1; index <= 4; index++) begin
-            cycle(probe != 1, probe != 0, 6'(address), ~expected_memory[address], 1'b0);
-            seen_read[index] = cycle_read;
-            seen_write[index] = cycle_write;
-            seen_ready[index] = cycle_ready;
-            if ((cycle_read || cycle_write) && core.last_start - core.vok_rise < vok_margin_ns)
-              vok_margin_ns = core.last_start - core.vok_rise;
-          end
+          cycle(1'b0, 1'b0, '0, '0, 1'b1, 5.0, 5.0, release_ns);
 
           first = 0;
-          for (int index = 4; index >= 1; index--)
-            if (probe == 0 ? seen_read[index] : seen_write[index])
+          for (int index = 1; index <= 4; index++) begin
+            address = (probe == 0) ? differing_word(step + index) : (step + probe + index) % 64;
+            data = ~expected_memory[address];
+            q_before = Q;
+            word_before = core.memory[address];
+            cycle(probe != 1, probe != 0, 6'(address), data, 1'b0);
+
+            if (probe == 0) begin
+              took_effect = cycle_read && !cycle_write && Q === word_before;
+              no_effect = !cycle_read && !cycle_write && Q === q_before;
+            end else begin
+              took_effect = cycle_write && !cycle_read && core.memory[address] === data
+                            && Q === q_before;
+              no_effect = !cycle_read && !cycle_write && core.memory[address] === word_before
+                          && Q === q_before;
+            end
+
+            outcome = "refused";
+            if (took_effect)
+              outcome = "took";
+            if (!took_effect && !no_effect)
+              fail($sformatf("probe %0d: edge %0d neither took nor refused the access (read %b, write %b), release at %0.3f ns",
+                             probe, index, cycle_read, cycle_write, release_ns));
+            else if (cycle_ready !== took_effect)
+              fail($sformatf("probe %0d: READY %b at edge %0d, which %s the access, release at %0.3f ns",
+                             probe, cycle_ready, index, outcome, release_ns));
+            if (took_effect && first == 0)
               first = index;
-          if (probe != 0 && first != 0)
-            first = first - 1;
-          if (first == 0 || (expected_first != 0 && first != expected_first)
-              || (expected_first == 0 && first > 2))
-            fail($sformatf("probe %0d: first open edge %0d after a release at %0.3f ns",
-                           probe, first, offset_ns));
-          else begin
-            opened[first] = opened[first] + 1;
-            for (int index = 1; index <= first; index++)
-              if (seen_write[index] || (index < first && seen_read[index]))
-                fail($sformatf("probe %0d: access at edge %0d after a release at %0.3f ns",
-                               probe, index, offset_ns));
-            if (seen_ready[first] !== 1'b0 || seen_ready[first + 1] !== 1'b1)
-              fail($sformatf("probe %0d: READY %b%b around the first open edge, release at %0.3f ns",
-                             probe, seen_ready[first], seen_ready[first + 1], offset_ns));
+            else if (!took_effect && first != 0)
+              fail($sformatf("probe %0d: edge %0d refused after edge %0d, release at %0.3f ns",
+                             probe, index, first, release_ns));
+            if (took_effect && core.last_start - core.vok_rise < vok_lead_ns)
+              vok_lead_ns = core.last_start - core.vok_rise;
           end
+
+          if (first < earliest || first > latest)
+            fail($sformatf("probe %0d: first open edge %0d after a release at %0.3f ns",
+                           probe, first, release_ns));
+          else
+            opened[first] = opened[first] + 1;
           sweep_cases = sweep_cases + 1;
         end
       end
     end
     $display("sweep: %0d cases, %0d opened on the first edge and %0d on the second, smallest VOK lead %0.3f ns",
-             sweep_cases, opened[1], opened[2], vok_margin_ns);
+             sweep_cases, opened[1], opened[2], vok_lead_ns);
   endtask
 
   // RUN

@@ -12,6 +12,7 @@ RTL = ROOT / "rtl" / "clads_seq.sv"
 TIMEOUT_S = 600
 
 RESULT = re.compile(r"^RESULT failures=(\d+)(?: unknowns=(\d+))?\s*$")
+SWEEP = re.compile(r"^sweep: (\d+) cases,")
 
 
 class BenchError(Exception):
@@ -33,6 +34,17 @@ def parse_result(text, want_unknowns=False):
     if want_unknowns != (unknowns is not None):
         raise BenchError("RESULT line lacks or carries an unexpected unknowns count")
     return int(failures), int(unknowns) if unknowns is not None else 0
+
+
+def parse_sweep(text):
+    """Return the case count from the single summary line of the release sweep."""
+    found = [SWEEP.match(line) for line in text.splitlines() if line.startswith("sweep:")]
+    if len(found) != 1 or found[0] is None:
+        raise BenchError(f"expected one well-formed sweep summary, found {len(found)}")
+    cases = int(found[0].group(1))
+    if cases == 0:
+        raise BenchError("the release sweep ran no cases")
+    return cases
 
 
 def run(command, log):
@@ -70,6 +82,7 @@ def main():
             run(["vvp", "-n", str(sequencer)], work / "traffic.log"))
         sweep_log = run(["vvp", "-n", str(sequencer), "+sweep"], work / "sweep.log")
         sweep_failures, _ = parse_result(sweep_log)
+        parse_sweep(sweep_log)
         reset_failures, unknowns = parse_result(
             run(["vvp", "-n", str(reset)], work / "reset.log"), want_unknowns=True)
     except (BenchError, OSError) as error:
