@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test build seq gds plot pytest signoff pattern decks logic pending crossings
+.PHONY: test build seq gds plot pytest signoff pattern pattern-sparse decks logic pending crossings
 
 test: build pytest signoff
 
@@ -35,6 +35,17 @@ signoff: build
 
 pattern: seq gds
 	signoff sim signoff/clads.toml pattern --corner tt
+
+# The pattern on Sparse 1.3 at tt (both patterns) and ss, outside CI (two to three hours on three
+# cores).
+pattern-sparse: seq gds
+	@status=0; \
+	signoff sim sparse/clads_pattern_sparse.toml pattern --corner tt -j 2 \
+	  --out build/pattern_sparse_tt > build/pattern_sparse_tt.log 2>&1 & typical=$$!; \
+	signoff sim sparse/clads_pattern_sparse.toml pattern --corner ss --at pattern=0 -j 1 \
+	  --out build/pattern_sparse_ss > build/pattern_sparse_ss.log 2>&1 & slow=$$!; \
+	wait $$typical || status=1; wait $$slow || status=1; \
+	cat build/pattern_sparse_tt.log build/pattern_sparse_ss.log; exit $$status
 
 logic:
 	$(PYTHON) tb/logic/run.py

@@ -147,7 +147,7 @@ def save_lines(nodes):
 
 
 def deck(title, cycles, state, measures, saves, raw=None, inverted=False, stop=None,
-         extra_ic="", step=0.1):
+         extra_ic="", step=0.1, solver=" klu"):
     stop = stop if stop is not None else starts(cycles)[1]
     events = waveforms(cycles, inverted)
     text = f"* CLADS {title}\n" + BANNER
@@ -175,7 +175,7 @@ def deck(title, cycles, state, measures, saves, raw=None, inverted=False, stop=N
 
     # KLU in place of Sparse 1.3: the read run at tt took 4.6 minutes against 9.2, with the same
     # figures to the last digit printed.
-    text += "\n* ANALYSIS\n.options method=gear rshunt=1e12 klu\n"
+    text += f"\n* ANALYSIS\n.options method=gear rshunt=1e12{solver}\n"
     text += save_lines(saves)
 
     if measures:
@@ -242,7 +242,7 @@ def base_state():
 
 # BENCHES
 
-def pattern_bench():
+def pattern_bench(solver=" klu"):
     """All 64 words written over the inverse, then read; pattern 0 is the physical checkerboard."""
     target = base_state()
     state = [[1 - value for value in row] for row in target]
@@ -255,8 +255,14 @@ def pattern_bench():
     # the idle stretches of a cycle go in large steps. A 0.25 ns limit did not keep the runs on
     # the extracted array from stopping in the reads (design notes).
     text = deck("pattern bench", cycles, state, "", saves, raw="pattern.raw", inverted=True,
-                step=1.0)
+                step=1.0, solver=solver)
     return text, schedule(cycles, state, inverted=True)
+
+
+def pattern_sparse_bench():
+    """The pattern deck on Sparse 1.3, for runs outside CI; it shares the pattern's schedule."""
+    text, _ = pattern_bench(solver="")
+    return text, None
 
 
 FAR_WORD = 63  # row 15, column select 3
@@ -485,6 +491,7 @@ def retention_bench():
 
 BENCHES = {
     "pattern": pattern_bench,
+    "pattern_sparse": pattern_sparse_bench,
     "read": read_bench,
     "write": write_bench,
     "column": column_bench,

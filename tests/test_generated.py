@@ -27,8 +27,8 @@ def test_array_wires_every_cell_once():
     assert "Xr5c9 WL5 VVSS5 WWLA9 WWLB9 BL9 VDD VSS clads_cell" in cells
 
 
-@pytest.mark.parametrize("bench", ["pattern", "read", "write", "column", "slowclk", "wake",
-                                   "sleep", "retention"])
+@pytest.mark.parametrize("bench", ["pattern", "pattern_sparse", "read", "write", "column",
+                                   "slowclk", "wake", "sleep", "retention"])
 def test_decks_match_their_generator(bench):
     generator = load(ROOT / "tb" / "gen_decks.py")
     text, plan = generator.BENCHES[bench]()
