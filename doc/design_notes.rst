@@ -152,6 +152,32 @@ Blocks that signoff could not find
    ``clads_timing``, and the periphery's wire loads became ports of the blocks that
    ``clads_wires`` loads.
 
+Write time counted from the refresh word line
+   The specification's write time runs from the WL rise. Every WL rose for the refresh and the
+   addressed WL stayed up into the write pulse, so counted from that rise the write took
+   1.74 ns at tt, and the write bench reported a figure only because it started at the later of
+   WL and WWLA/WWLB. The timing block now makes WGO, low in a write from WR_EN until the write
+   pulse starts, and every LOW predecoder takes it as a fourth input. Every WL therefore falls
+   when the refresh ends and the addressed WL rises again with WWLA or WWLB, three stages after
+   the same gap node. The replica decode got the same fourth input, tied on, so it still
+   tracks the predecoders in a read. The write bench now runs every cycle with the 4.5 ns
+   minimum high phase and starts the write time at the addressed WL's second rise in the
+   cycle: 0.74 ns at ss and 0.46 ns at tt (``signoff sim`` of fa4cc25, extracted array). At ss
+   the addressed WL is down 0.17 ns before the clock falls. Read access at ss -40 C moved from
+   3.83 to 3.80 ns with the wider predecoder stacks.
+
+READY one edge late, and a runt on READY
+   READY followed the release by one more falling edge, so a host that waits for READY read on
+   the second edge, about 19.6 ns after the release at ss. READY is now the register that opens
+   the next rising edge, set by the falling edge that samples the release, and that edge takes
+   writes as well as reads, because its refresh runs after VOK has led the edge by at least
+   1 ns, as the read already needs. Taken straight from that register, READY pulsed for about a
+   gate delay when SLEEP fell and rose again inside one high phase: the falling edge set the
+   register and SLP together, and SLP then cleared it. The register now loads ~SLEEP, so an
+   edge that finds SLEEP high never sets it. The logic bench fails on any READY rise while
+   SLEEP is high, with a directed case of that release and re-entry (one failure on the
+   earlier RTL, none now).
+
 Sequencer and layout
 --------------------
 
@@ -251,6 +277,42 @@ Pattern runs stopping at the first read with KLU
    under which five of the six runs finished on the schematic array, would take about twice as
    long on the extracted array (the read bench: 9.2 minutes against 4.6), beyond the pattern
    bench's time-out.
+
+Pattern runs stopping: a Newton iterate that turns into NaN
+   A reproduction in 83 s came out of the ss pattern run of 6e27450 (``signoff sim``,
+   extracted array, KLU, 1 ns step limit), which stopped at 17.334 ns, in the power-up reset,
+   2.6 ns after the SLEEP release. Cut to 18 ns with ``set ngdebug``, the same deck stops at the
+   same time: the step before it grew to 0.84 ns, from a quiet stretch into the VOK rise and the
+   release of the clamps, and from the first Newton iteration of that step every node is NaN
+   (ngspice names the first node of the matrix). ngspice 45 does not restore the last solution
+   when it rejects a step, so each shorter retry starts from NaN until the step underflows. The
+   kit's PSP103 source has no ``$limit`` on any branch, so nothing bounds a Newton iterate after
+   a long step. Every change of the step sequence ran through that time: a 0.5 ns step limit,
+   trtol = 3 or 1, reltol = 5e-4, chgtol = 1e-16, abstol = 1e-14 with vntol = 1e-7, and
+   backward Euler (maxord = 1), at 44 to 99 s against 72 s. Sparse 1.3 in place of KLU stopped
+   at the same 17.334 ns (``make pattern-sparse`` on 7f37381, the same circuit), so the solver
+   is not the cause. A stop therefore depends on the whole step history and not on a state of
+   the circuit, and no setting can be validated short of the full runs at every corner. Recorded
+   attempts on the whole pattern deck (``signoff sim``, extracted array):
+
+   - fa4cc25, KLU at its defaults: tt pattern 0 read back 256 of 256 with 256 flips and a 4.65%
+     excursion in about 55 minutes with nine runs sharing the machine; ss pattern 1 stopped at
+     672.84 ns, in the first read.
+   - fa4cc25 with reltol = 5e-4: tt pattern 0 stopped at 811.7 ns, in the 15th read.
+   - fa4cc25 with trtol = 3: tt pattern 0 read back 256 of 256 with 256 flips and a 5.21%
+     excursion, in about 72 minutes against 55.
+   - 6e27450 (READY from ~SLEEP, one inverter more in the sequencer), KLU at its defaults: ss
+     stopped at 17.334 ns, ff at 691.3 ns and sf at 692.2 ns (third read), tt pattern 1 at
+     711.7 ns (fourth read); tt pattern 0 and fs were stopped unfinished to free the machine
+     for CI, which reruns them.
+
+   With trtol = 3 the tt excursion came out at 5.21% against 4.65% at the default trtol of 7,
+   so the default step control reads the half-select excursion about half a point low there.
+   Both are far inside the 10% limit.
+
+   The rows that stop stay in the pending list with a reason that starts with 'tool:', and
+   ``make pattern-sparse`` records the Sparse runs at tt and ss outside CI. Since the runs are
+   deterministic, a rerun of the same decks on the same netlist stops at the same time.
 
 Pattern run stopping with "timestep too small"
    In the CI run the pattern bench stopped at 882 ns (tt, pattern 0) and 693 ns (ss), each

@@ -135,11 +135,9 @@ built yet is listed in the pending list of the sign-off configuration.
        clamps hold every WL low until VOK.
      - The first edge after wake is read-only, blocked in the sequencer and stated in the
        datasheet.
-     - The sequencer turns a write on the first open edge into a no-operation with READY low.
-       The logic bench's sweep checks it on every release case, and the planted fault
-       ``logic_first_edge_write`` (write enable from the first open edge) gives 6,777 failures
-       there. ``retention`` wakes, reads on the first edge and writes on the second, the earliest
-       write the sequencer accepts (retention.half_select_pct). The datasheet line is pending.
+     - Superseded by E7 of the fourth round: the refresh runs after the first edge, which VOK
+       leads by at least 1 ns, so that edge now takes writes too. ``retention`` writes on the
+       first edge after wake (retention.half_select_pct).
 
 
 Third round
@@ -211,8 +209,9 @@ Third round
        sample and took about 18 ns.
      - The release must come a register setup before the falling edge that precedes the read
        edge.
-     - ``wake`` with a 5.5 ns low phase and the release 0.2 ns before the falling edge, at every
-       corner and at ss 125 C; the logic bench's sweep. Release to data 7.35 ns (ff) to 9.47 ns (ss), 9.43 ns at ss 125 C; the logic sweep passes.
+     - ``wake`` with a 5.5 ns low phase, at every corner and at ss 125 C; the logic bench's
+       sweep. The release is now 0.3 ns before the falling edge, the latest legal time (E3 of
+       the fourth round, with its figures); the logic sweep passes.
    * - D2
      - critical
      - A replica inverter on the replica BL fired at 0.52 to 0.62 of the real path's time.
@@ -237,3 +236,73 @@ Third round
      - The decode settles during the refresh, the addressed word line stays up, the pulse is
        about twice the write time, precharge starts after the pulse.
      - ``write`` and ``column`` at ss through the pins. Write at ss through the pins: 0.62 ns write time, 0 sequence errors, column case 5.1%; at sf 0.48 ns, 0 sequence errors, REF gap 0.26 ns; the smallest REF gap 0.23 ns (ff).
+
+
+Fourth round
+------------
+
+The self-timed macro at its pins, with its array drawn and extracted, was read by one reviewer
+as a designer would, with short runs of the write, wake, slice and read benches and reruns of
+the pattern deck, and the revised plan was read by a second reviewer. The rows below are the
+findings that changed the write timing, the wake, READY, the slice and the run time. Read energy
+on alternating traffic (E4) and the read access margin (E6) are listed in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run, and status
+   * - E1
+     - critical
+     - Every WL rose for the refresh and the addressed WL stayed up into the write pulse, so the
+       write time counted from the WL rise was 1.74 ns at tt, over the 1.5 ns limit. The write
+       bench started at the later of WL and WWLA/WWLB.
+     - WGO from the timing block holds the LOW predecoders off in a write until the pulse
+       starts, so every WL falls when the refresh ends and the addressed WL rises again with
+       WWLA or WWLB. Every write time starts at the addressed WL's rise in the pulse.
+     - ``write`` at every corner with the 4.5 ns high phase (time_ns from the second WL rise of
+       the cycle), ``array_write_time`` and ``slice.write_time_ns``. WRITE_E1
+   * - E2
+     - serious
+     - The slice had no ``optran``, so a sample at sf printed NaN, ran 10 samples at tt and ff
+       only and used a fixed 0.2 ns address lag.
+     - ``optran`` in the slice; the row, column and data registers are kit flops behind a kit
+       clock gate, as in the sequencer, so the lag follows the corner (0.08 ns at ff, 0.11 ns at
+       tt, 0.18 ns at ss); one write and one read of each value on the far cell, about 35 s a
+       sample; 30 samples at each of the five corners.
+     - ``slice`` rows at tt, ss, ff, sf and fs, 30 samples each, in CI. SLICE_E2
+   * - E3
+     - serious
+     - The wake bench released SLEEP 0.2 ns before the falling edge, inside the forbidden window,
+       and no bench wrote with the 4.5 ns high phase.
+     - The release comes at the latest legal time, 0.3 ns before the falling edge, with the
+       4.5 ns high phase; the write bench runs every cycle at 4.5 ns.
+     - ``wake`` at every corner and at ss 125 C, ``write`` at every corner. WAKE_E3
+   * - E5
+     - critical
+     - With KLU the pattern runs on the extracted array stop with "timestep too small" in the
+       first read after the 64 writes (ss at its ninth read), so the function rows were not
+       shown.
+     - PATTERN_FIX
+     - PATTERN_E5
+   * - E7
+     - serious
+     - READY followed the release by one more falling edge, so a host that waits for it read on
+       the second edge, about 19.6 ns after the release at ss.
+     - READY is the register that opens the next edge, set by the falling edge that samples the
+       release, and the first edge takes writes as well as reads. The register loads ~SLEEP, so
+       a release withdrawn within one high phase shows no runt on READY. The planted logic fault
+       moved to the read enable.
+     - Logic bench: READY high exactly when the next edge is open over 2,400 release cases, no
+       READY rise while SLEEP is high, 0 failures; the fault gives 33,177. ``retention`` writes
+       on the first edge after wake. RETENTION_E7
+   * - E8
+     - serious
+     - Once every pattern run finishes and 150 slice samples run, CI needs more than 75 minutes
+       of eight slots before the model and flow.
+     - The short slice of E2; the extraction stays as Magic writes it.
+     - Per-run times of the CI run in the README. CI_E8

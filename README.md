@@ -48,7 +48,7 @@ stopped in either phase changes no data and no output.
 | WEN | in | write on this rising edge (a cycle with both high is a write) |
 | SLEEP | in | high at a falling edge enters sleep; doubles as reset |
 | Q0..Q3 | out | read data, held between reads |
-| READY | out | high: the next rising edge may carry reads and writes |
+| READY | out | high: the next rising edge may carry reads and writes (set by the falling edge that samples a release) |
 | VDD, VSS | supply | VDDP is internal, behind the header |
 
 ## Timing
@@ -66,12 +66,12 @@ benches change every input 1 ns before the edge that captures it.
 | reset | SLEEP high for at least two clock cycles after power-up |
 
 SLEEP is sampled on falling edges. Sleep entry drops READY, engages the clamps and turns the
-header off. A release at least 0.3 ns before a falling edge turns the header on at once and
-opens the next rising edge, provided VOK (VDDP at about 91% of VDD) leads that edge by 1 ns.
-That first edge carries reads only, because the refresh that a write needs cannot be
-guaranteed before VOK. A write there does nothing and READY stays low. From the second edge on,
-READY is high and every operation is allowed. Sleep entry clears the address and data
-registers, and Q holds.
+header off. A release at least 0.3 ns before a falling edge turns the header on at once, and
+that falling edge raises READY and opens the next rising edge to reads and writes. VOK (VDDP
+at about 91% of VDD) releases the clamps and leads that edge by at least 1 ns, so the read and
+the write refresh of the first edge both find the array's lines free. A release earlier in the
+cycle waits for the same falling edge, and a release inside the window is not allowed. Sleep
+entry clears the address and data registers, and Q holds.
 
 ## Results
 
@@ -156,6 +156,7 @@ item is on the pending list.
 make build      # the sequencer netlist (build/syn/) and the array GDS (build/gds/), with the rule checks
 make logic      # the sequencer's Icarus benches
 make pattern    # the whole macro writes and reads the checkerboard at tt
+make pattern-sparse   # the pattern on Sparse 1.3 at tt and ss, outside CI
 make test       # build, pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -179,4 +180,5 @@ hand-written.
 | clads/ | Python measurements: storage-node and pin checks, cell margins |
 | tests/ | pytest cases, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/, sparse/ | configurations run outside CI: the crossings of the ranges, the pattern on Sparse 1.3 |
 | doc/ | design review, design notes and the array plot |
