@@ -217,6 +217,18 @@ Slice replica margin at ff with the registers' lag
    uses 0.2 ns, the slow corner's lag, at every corner: 0.16 ns at 3 sigma at ff (CI run of
    b5dcf43).
 
+Slice with a fixed address lag and no transient operating point
+   The slice moved RA by a fixed 0.2 ns after its enables at every corner, had no ``optran``
+   (one sf sample printed NaN) and took about 75 s a sample, so CI ran 10 samples at tt and ff
+   alone. The slice now clocks its RA, CA and WD through sg13g2_dfrbpq_1 flops behind
+   sg13g2_lgcp_1 gates, as the sequencer does, so the lag follows the corner: 0.08 ns (ff),
+   0.11 ns (tt) and 0.18 ns (ss) behind WL_EN. It reads 0, writes 1, reads 1 and writes 0 on
+   the far cell, with the column's other cells holding 1, starts from a transient operating
+   point and runs on KLU: 0.5 to 0.8 minutes a sample in CI. The sign-off runs a mismatch row at
+   the typical corner alone unless its corners are listed, so the three slice rows name all
+   five. CI of f3259bc, 30 samples at each corner: 0 errors, write time mean + 3 sigma 0.69 ns
+   (ss) at worst, replica margin mean - 3 sigma 0.21 ns (ff) at worst.
+
 Storage nodes not found in the extracted array
    The first macro run on the extracted array ignored every ``.ic`` on a cell ("IC on
    non-existent node") and ngspice found no circuit to run: the extraction is flat, so the
@@ -303,15 +315,20 @@ Pattern runs stopping: a Newton iterate that turns into NaN
      excursion, in about 72 minutes against 55.
    - 6e27450 (READY from ~SLEEP, one inverter more in the sequencer), KLU at its defaults: ss
      stopped at 17.334 ns, ff at 691.3 ns and sf at 692.2 ns (third read), tt pattern 1 at
-     711.7 ns (fourth read); tt pattern 0 and fs were stopped unfinished to free the machine
-     for CI, which reruns them.
+     711.7 ns (fifth read); tt pattern 0 and fs were stopped unfinished to free the machine
+     for CI. The CI run of f3259bc, with the same decks, stopped at the same four times, and
+     also at 1,191.75 ns in tt pattern 0 (53rd read); fs read back 256 of 256 with 256 flips
+     and a 5.32% excursion in 61 minutes.
 
    With trtol = 3 the tt excursion came out at 5.21% against 4.65% at the default trtol of 7,
    so the default step control reads the half-select excursion about half a point low there.
    Both are far inside the 10% limit.
 
    The rows that stop stay in the pending list with a reason that starts with 'tool:', and
-   ``make pattern-sparse`` records the Sparse runs at tt and ss outside CI. Since the runs are
+   ``make pattern-sparse`` records the Sparse runs at tt and ss outside CI. On 7f37381 (the
+   circuit of f3259bc) Sparse 1.3 read tt pattern 0 back, 256 of 256 with a 4.65% excursion, in
+   140 minutes with up to ten runs on the machine, and stopped tt pattern 1 at 741.7 ns and ss
+   at 17.334 ns. Since the runs are
    deterministic, a rerun of the same decks on the same netlist stops at the same time.
 
 Pattern run stopping with "timestep too small"

@@ -7,7 +7,8 @@ The first round (R1 to R8) worked through ordinary operation, mode changes and t
 hand calculation. The second round (S1 to S4) worked through the wake sequence, the order of
 the write controls and the retention of data over sleep. The third round (C1 to C7, D1 to D5)
 read the first whole core as a designer would, with short runs, and then the plan revised after
-it. The tables keep the result and the test or run that now covers each fault. Figures are
+it. The fourth round (E1 to E8) read the self-timed macro at its pins on the extracted array.
+The tables keep the result and the test or run that now covers each fault. Figures are
 from runs at the corner named; the macro figures come from the clean-clone CI run of b5dcf43,
 in which every whole-macro bench ran on the extracted array, unless another run is named.
 
@@ -168,7 +169,7 @@ Third round
        a definition with a known-answer test, and write-ability under mismatch is judged by the
        slice's write time.
      - pytest ``test_flat_write_curve_gives_read_diagonal_crossing`` (0.56 V known answer);
-       ``slice.write_time_ns`` mean + 3 sigma. The known-answer test passes; the slice gives a write time of 0.35 ns (tt) and 0.28 ns (ff) at mean + 3 sigma over 10 samples.
+       ``slice.write_time_ns`` mean + 3 sigma. The known-answer test passes; the slice gives a write time, from the WL's rise in the write pulse, of 0.43 ns (tt) to 0.69 ns (ss) at mean + 3 sigma over 30 samples (CI of f3259bc).
    * - C3
      - serious
      - The read bench discharged 6 of 16 BLs. On worst data the core alone takes about 1.74 pJ at
@@ -219,7 +220,7 @@ Third round
        NMOS mux, sense node with precharge and keeper, skewed inverter, and two stages for the
        latch setup.
      - ``slice`` under mismatch at every corner (errors, replica_margin_ns) and ``read`` at sf,
-       far cell, 0 after 1. Slice with 10 samples at tt and ff, with the extracted line loads and the registers' lag measured in the macro: 0 errors, replica margin 0.24 ns (tt) and 0.16 ns (ff) at mean - 3 sigma. The read at sf, 0 after 1, gives 0 wrong bits and 2.98 ns. CI runs the slice at tt and ff to save time; the 30-sample set at every corner is pending.
+       far cell, 0 after 1. Slice with 10 samples at tt and ff, with the extracted line loads and the registers' lag measured in the macro: 0 errors, replica margin 0.24 ns (tt) and 0.16 ns (ff) at mean - 3 sigma. The read at sf, 0 after 1, gives 0 wrong bits and 2.98 ns. The slice now runs 30 samples at every corner in CI (E2 of the fourth round, with its figures).
    * - D3
      - serious
      - The energy budget lay below the measured figure.
@@ -235,7 +236,7 @@ Third round
      - The serialised write overran the 4.5 ns high phase at ss.
      - The decode settles during the refresh, the addressed word line stays up, the pulse is
        about twice the write time, precharge starts after the pulse.
-     - ``write`` and ``column`` at ss through the pins. Write at ss through the pins: 0.62 ns write time, 0 sequence errors, column case 5.1%; at sf 0.48 ns, 0 sequence errors, REF gap 0.26 ns; the smallest REF gap 0.23 ns (ff).
+     - ``write`` and ``column`` at ss through the pins. Those write times started at WWLA/WWLB; timed from the WL's rise in the pulse and with the 4.5 ns high phase, see E1 of the fourth round. Column case 5.0% at ss (CI of f3259bc).
 
 
 Fourth round
@@ -265,7 +266,10 @@ on alternating traffic (E4) and the read access margin (E6) are listed in the pe
        starts, so every WL falls when the refresh ends and the addressed WL rises again with
        WWLA or WWLB. Every write time starts at the addressed WL's rise in the pulse.
      - ``write`` at every corner with the 4.5 ns high phase (time_ns from the second WL rise of
-       the cycle), ``array_write_time`` and ``slice.write_time_ns``. WRITE_E1
+       the cycle), ``array_write_time`` and ``slice.write_time_ns``. Met at every corner: 0.74 ns (ss), 0.57 ns (sf), 0.46 ns
+       (tt), 0.42 ns (fs), 0.35 ns (ff), no sequence error, REF gap at least 0.26 ns (ff). At ss
+       the addressed WL is down 0.17 ns before the clock falls. The array's own write bench
+       already started at the WL rise of its pulse: 0.22 to 0.49 ns.
    * - E2
      - serious
      - The slice had no ``optran``, so a sample at sf printed NaN, ran 10 samples at tt and ff
@@ -274,21 +278,35 @@ on alternating traffic (E4) and the read access margin (E6) are listed in the pe
        clock gate, as in the sequencer, so the lag follows the corner (0.08 ns at ff, 0.11 ns at
        tt, 0.18 ns at ss); one write and one read of each value on the far cell, about 35 s a
        sample; 30 samples at each of the five corners.
-     - ``slice`` rows at tt, ss, ff, sf and fs, 30 samples each, in CI. SLICE_E2
+     - ``slice`` rows at tt, ss, ff, sf and fs, 30 samples each, in CI. Met at every corner, CI of f3259bc: 0 errors in all 150 samples,
+       write time mean + 3 sigma 0.69 ns (ss) at worst, replica margin mean - 3 sigma 0.21 ns
+       (ff) at worst.
    * - E3
      - serious
      - The wake bench released SLEEP 0.2 ns before the falling edge, inside the forbidden window,
        and no bench wrote with the 4.5 ns high phase.
      - The release comes at the latest legal time, 0.3 ns before the falling edge, with the
        4.5 ns high phase; the write bench runs every cycle at 4.5 ns.
-     - ``wake`` at every corner and at ss 125 C, ``write`` at every corner. WAKE_E3
+     - ``wake`` at every corner and at ss 125 C, ``write`` at every corner. Met at every corner: 9.58 ns (ss), 9.54 ns (ss 125 C),
+       8.80 ns (sf), 8.10 ns (tt), 7.81 ns (fs), 7.46 ns (ff), with VOK 2.97 ns or more ahead of
+       the read edge. A release up to 9.5 ns earlier waits for the same falling edge, so wake
+       from the earliest legal release is about 19.1 ns at ss (the same run plus 9.5 ns). The
+       write bench at ss: 0.74 ns write time and no sequence error with the 4.5 ns high phase.
    * - E5
      - critical
      - With KLU the pattern runs on the extracted array stop with "timestep too small" in the
        first read after the 64 writes (ss at its ninth read), so the function rows were not
        shown.
-     - PATTERN_FIX
-     - PATTERN_E5
+     - None found. A short reproduction showed the cause: after a long step a Newton iterate
+       turns into NaN (the kit's PSP103 has no ``$limit``) and ngspice keeps the NaN through
+       every retry. Any other step sequence runs through that time, Sparse 1.3 stops at the same
+       one, and three settings were recorded on the whole deck (design notes). The four rows
+       stay pending under a 'tool:' reason; ``make pattern-sparse`` runs Sparse 1.3 at tt and
+       ss outside CI.
+     - ``pattern`` at every corner in CI. Open (tool): in the CI run of
+       f3259bc fs reads back 256 of 256 (5.32%), ss stops at 17.3 ns, ff and sf in the third
+       read, tt pattern 1 in the fifth and pattern 0 in the 53rd. fa4cc25 read back 256 of 256
+       at tt with KLU and with trtol = 3.
    * - E7
      - serious
      - READY followed the release by one more falling edge, so a host that waits for it read on
@@ -299,10 +317,13 @@ on alternating traffic (E4) and the read access margin (E6) are listed in the pe
        moved to the read enable.
      - Logic bench: READY high exactly when the next edge is open over 2,400 release cases, no
        READY rise while SLEEP is high, 0 failures; the fault gives 33,177. ``retention`` writes
-       on the first edge after wake. RETENTION_E7
+       on the first edge after wake. No cell lost and no wrong read at
+       any corner, 4.0 to 5.5% excursion with the write on the first edge.
    * - E8
      - serious
      - Once every pattern run finishes and 150 slice samples run, CI needs more than 75 minutes
        of eight slots before the model and flow.
      - The short slice of E2; the extraction stays as Magic writes it.
-     - Per-run times of the CI run in the README. CI_E8
+     - Per-run times of the CI run in the README. The CI run of f3259bc took 62 minutes on eight cores (the fs pattern run
+       61 minutes, 150 slice samples 101 minutes of CPU). Met against 90 minutes; the
+       specification's 30-minute aim is missed (pending).

@@ -80,67 +80,71 @@ the drawn array's C-only extraction (Magic, through the sign-off's `pex` check),
 periphery on its schematic and estimated wire loads for the periphery's long lines
 (clads_wires), through the macro pins with the synthesised sequencer in the run. The slice
 bench uses the schematic cells with the extracted line loads. The sign-off's table calls these
-rows "met on the schematic" because the periphery has no layout yet. Figures come from ngspice 45 with
-the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run named in each row:
-
-- CI of b5dcf43: the first CI run with the macro benches on the extracted array. Its pattern
-  runs stopped at the first read with "timestep too small" (see the design notes); every other
-  bench finished.
-- CI of 25cfa45: the CI run of the present state on a clean clone (`.ci/run`, empty HOME, exit
-  0 in 64 minutes: pytest 88 passed, clads SIGNOFF OPEN with every failing item on the pending
-  list, clads_array SIGNOFF PASS). Its decks equal those of b5dcf43 and every figure and stop
-  came out the same, so the rows name b5dcf43.
-- CI of 91ce050: the last CI run with the pattern bench finished at four corners, on the
-  schematic array with estimated line loads and Sparse 1.3.
+rows "met on the schematic" because the periphery has no layout yet. Figures come from ngspice 45
+with the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run of f3259bc
+(`.ci/run`, empty HOME, exit 0 in 62 minutes: pytest 93 passed, clads SIGNOFF OPEN with 26 of
+35 spec items passed and every failing item on the pending list, clads_array SIGNOFF PASS),
+unless a row names another run.
 
 Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.32 V 125 C.
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not met: both runs stop with "timestep too small" at the first read (671.8 ns); 256 and 256 on the schematic array (CI of 91ce050) | extracted, CI of b5dcf43 |
-| function at every corner, pattern 0 | 256 of 256 | 256 at fs; tt, ff and sf stop at the first read, ss at its ninth (pending) | extracted, CI of b5dcf43 |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.6% at fs; not measured where the run stops | extracted, CI of b5dcf43 |
-| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.83 ns at ss -40 C, 3.74 ns at ss 125 C (stretch missed); 2.98 sf, 2.27 tt, 1.95 fs, 1.62 ff | extracted, CI of b5dcf43 |
-| write time, write word line to flipped node within 10% of its rail | at most 1.5 ns | 0.62 ns (ss), 0.48 (sf), 0.38 (tt), 0.36 (fs), 0.29 (ff) | extracted, CI of b5dcf43 |
-| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of b5dcf43 |
-| sleep release to first correct read data | at most 10 ns | 9.47 ns worst (ss), 9.43 at ss 125 C; 8.69 sf, 8.00 tt, 7.72 fs, 7.35 ff | extracted, CI of b5dcf43 |
-| sleep current, whole macro, CLK running | at most 25 uA | 15.6 uA (ff); 8.5 fs, 4.8 tt, 4.4 sf, 4.3 ss | extracted, CI of b5dcf43 |
-| read energy, worst data, sequencer included | at most 2 pJ | 2.36 pJ at tt (missed); 1.86 ss, 1.89 sf | extracted, CI of b5dcf43 |
+| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not shown in CI: pattern 0 stops at 1,191.8 ns (the 53rd read) and pattern 1 at 711.7 ns with "timestep too small" (pending, design notes); pattern 0 read back 256 of 256 on fa4cc25 (`signoff sim`, KLU, and again with trtol = 3) | extracted, CI of f3259bc |
+| function at every corner, pattern 0 | 256 of 256 | 256 at fs; ss stops at 17.3 ns (power-up release), ff at 691.3 ns, sf at 692.2 ns (pending) | extracted, CI of f3259bc |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.32% at fs; not measured where the run stops | extracted, CI of f3259bc |
+| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.80 ns at ss -40 C, 3.76 ns at ss 125 C (stretch missed); 3.00 sf, 2.27 tt, 1.96 fs, 1.60 ff | extracted, CI of f3259bc |
+| write time, the addressed WL's rise in the write pulse to the flipped node within 10% of its rail, 4.5 ns high phase | at most 1.5 ns | 0.74 ns (ss), 0.57 (sf), 0.46 (tt), 0.42 (fs), 0.35 (ff) | extracted, CI of f3259bc |
+| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of f3259bc |
+| sleep release to first correct read data, released 0.3 ns before the falling edge | at most 10 ns | 9.58 ns (ss), 9.54 at ss 125 C; 8.80 sf, 8.10 tt, 7.81 fs, 7.46 ff | extracted, CI of f3259bc |
+| sleep current, whole macro, CLK running | at most 25 uA | 15.5 uA (ff); 8.5 fs, 4.8 tt, 4.4 sf, 4.3 ss | extracted, CI of f3259bc |
+| read energy, the all-0 row 15 read three times, sequencer included | at most 2 pJ | 2.35 pJ at tt (missed); 1.84 ss, 1.87 sf | extracted, CI of f3259bc |
 | model agreement, model Vmin, flow slack and routing | | not built | |
-| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 | RTL, CI of b5dcf43 |
+| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 (2,400 release cases) | RTL, CI of f3259bc |
 
-The write time is taken from the rise of WWLA or WWLB, the later of the two signals that open
-the write path. Every word line rises first for the X refresh, which writes nothing, so a
-figure from the word line would count the refresh (1.74 ns at tt in the slice bench).
+Every WL rises for the X refresh at the start of a write and falls when the refresh ends; the
+addressed WL rises again with WWLA or WWLB, and the write time is counted from that rise. With
+the 4.5 ns minimum high phase the addressed WL is down 0.17 ns before the clock falls at ss,
+1.04 ns at sf and 1.58 ns at tt (write bench, write.phase_left_ns). Wake is given from the latest
+legal release, 0.3 ns before the falling edge that precedes the read edge. A release as early
+as 0.2 ns after the previous falling edge waits for the same edge, 9.5 ns later, so wake from
+the earliest legal release is about 19.1 ns at ss (the same run plus 9.5 ns).
 
 The project's own rows:
 
 | row | bound | figure | source, run |
 |---|---|---|---|
-| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of b5dcf43 |
-| gap between refresh and write word lines | at least 0.1 ns | 0.23 ns worst (ff) | extracted, CI of b5dcf43 |
-| column half-select, writes of 1 and 0 back to back | at most 10% | 5.9% worst (ff), no wrong bit at any corner | extracted, CI of b5dcf43 |
-| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 5.8%, 0 (ff) | extracted, CI of b5dcf43 |
-| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, CI of b5dcf43 |
-| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 2.89 ns (ss) and 99.5% worst | extracted, CI of b5dcf43 |
-| storage cells lost, wrong reads after wake, excursion with the earliest write | 0, 0, 10% | 0, 0, 5.7% worst (ff) | extracted, CI of b5dcf43 |
-| slice: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; 0.35 ns and 0.24 ns at tt, 0.28 ns and 0.16 ns at ff, 10 samples each | schematic cells, extracted line loads; CI of b5dcf43 |
+| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of f3259bc |
+| gap between refresh and write word lines | at least 0.1 ns | 0.26 ns worst (ff) | extracted, CI of f3259bc |
+| column half-select, writes of 1 and 0 back to back | at most 10% | 5.84% worst (ff), no wrong bit at any corner | extracted, CI of f3259bc |
+| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 5.57%, 0 (ff) | extracted, CI of f3259bc |
+| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, CI of f3259bc |
+| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 2.97 ns (ss) and 99.53% worst | extracted, CI of f3259bc |
+| storage cells lost, wrong reads after wake, excursion with a write on the first edge | 0, 0, 10% | 0, 0, 5.46% worst (ff) | extracted, CI of f3259bc |
+| slice, 30 fixed-seed samples at each corner: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; write time 0.69 ns (ss), 0.54 (sf), 0.43 (tt), 0.40 (fs), 0.34 (ff); replica margin 0.21 ns (ff), 0.24 (fs, sf), 0.25 (tt), 0.35 (ss) | schematic cells, extracted line loads; CI of f3259bc |
 
 The drawn array (signoff/clads_array.toml): zero DRC errors, LVS match, and a far-cell write
-time of 0.22 to 0.49 ns (ss) against 1.5 ns on its extraction alone, in the CI run of b5dcf43
-(SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array 48.0 um by 78.4 um (4,320 um2 with its
-ring), and layout/rules.py finds every N+ area within 2.9 um of a substrate tie. The extracted
-lines are at most: BL 15.6 fF, WL 18.9 fF, VVSS 12.9 fF, WWLA 21.8 fF, WWLB 19.6 fF.
+time of 0.22 ns (ff) to 0.49 ns (ss) against 1.5 ns on its extraction alone, timed from the WL's
+rise in its write pulse (CI of f3259bc, SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array
+48.0 um by 78.4 um (4,320 um2 with its ring), and layout/rules.py finds every N+ area within
+2.9 um of a substrate tie. The extracted lines are at most: BL 15.6 fF, WL 18.9 fF, VVSS
+12.9 fF, WWLA 21.8 fF, WWLB 19.6 fF.
+
+The pattern on Sparse 1.3 (`make pattern-sparse`, outside CI, on 7f37381, the circuit of
+f3259bc, with up to ten runs sharing the machine): tt pattern 0 read back 256 of 256 with 256
+flips and a 4.65% excursion in 140 minutes; tt pattern 1 stopped at 741.7 ns (the 8th read)
+after 99 minutes, and ss pattern 0 at 17.3 ns, where KLU stops too. The target exits 1 on those
+stops.
 
 The crossings of the supply, temperature and process ranges (`make crossings`, outside CI) are
 recorded in doc/crossings.rst; they were run on an earlier circuit, with the schematic array.
 
-Run times (CI of b5dcf43, eight or more runs sharing the machine): a read run took 5 to 12
-minutes, a slice sample about 1.5, the array's sign-off about 5; the pattern runs ran about 40
-to 50 minutes before they stopped, and the fs run, which did not stop, about 64. That CI run
-took 66 minutes in all (the macro's sign-off 3,905 s), and that of 25cfa45 64 minutes (3,814 s),
-against a 45-minute aim. The CI run of
-91ce050 (schematic array, Sparse 1.3) took 85 minutes.
+Run times (CI of f3259bc, eight runs sharing the machine and one Sparse run beside them): the
+pattern runs took 39 to 40 minutes to their stops at ff, sf and tt pattern 1, 59 minutes to
+the tt pattern 0 stop and 61 minutes at fs, which finished; ss stopped after 2 minutes. A read
+run took 4 to 7 minutes, a write run 5 to 7, a column or retention run 4 to 6, a wake run about
+2, a slice sample 0.5 to 0.8 (150 samples, 101 minutes of CPU), and the array's sign-off about
+10. The whole CI run took 62 minutes against a 30-minute aim.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
