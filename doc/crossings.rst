@@ -3,9 +3,10 @@ Crossings of the operating ranges
 
 CI holds the macro at five corners, each with process, supply and temperature moving together.
 The specification also asks for each block's shortest bench at the crossings of its ranges,
-once and outside CI. We ran them on 24 December 2026, from the schematic, with the kit's sg13_lv
-models, estimated wire loads and the synthesised sequencer netlist of the committed RTL. The
-macro benches use the schematic array. Every row was met and no run failed or timed out.
+once and outside CI. The last run is on the present circuit, with the kit's sg13_lv models,
+the synthesised sequencer netlist of the committed RTL and the drawn array's C-only extraction in
+the wake bench; the cell and the slice are schematic, the slice with the extracted line loads.
+Every row was met and no run failed or timed out.
 
 Crossings
 ---------
@@ -65,19 +66,21 @@ and VOK level rows, with the same limits as in CI. Here they hold at every cross
 Runs
 ----
 
-The figures below come from one run of the whole configuration,
-``signoff run crossings/clads_crossings.toml -j 2``, on the circuit of commit 37302ae (transient
-operating point, VVSS hold from the refresh only, replica VVSS at an eighth of a row). It
-started at 22:36 UTC, took 51 minutes on two cores with other runs sharing the machine, and
-ended with SIGNOFF PASS. Earlier runs on the circuit before those changes also passed every row
-(smallest replica margin 0.136 ns at ff_passives_wcs); they are not repeated here.
+The figures below come from one run of the whole configuration, ``make crossings``
+(``signoff run crossings/clads_crossings.toml -j 2``), on commit 472a37f: the write pulse with
+its own word-line rise, READY from the sampling edge, and the slice with kit flops behind kit
+clock gates. Its spec check took 1,786 s on two cores with a CI run sharing the machine and
+ended with SIGNOFF PASS. Earlier runs on older circuits (37302ae and before) also passed every
+row; they are not repeated here.
 
 Results
 -------
 
-All figures are from the schematic. The cell and slice figures are over fixed-seed mismatch
-samples (50 and 10): the write margin and the replica margin are the mean minus 3 sigma, the
-write time the mean plus 3 sigma, and the slice errors the largest count over the samples.
+All figures are from the schematic cell and slice and the extracted array in the wake bench.
+The cell and slice figures are over fixed-seed mismatch samples (50 and 10): the write margin
+and the replica margin are the mean minus 3 sigma, the write time the mean plus 3 sigma from
+the addressed WL's rise in the write pulse, and the slice errors the largest count over the
+samples.
 
 .. list-table::
    :header-rows: 1
@@ -93,57 +96,57 @@ write time the mean plus 3 sigma, and the slice errors the largest count over th
    * - ss_cold_low
      - 495 mV
      - 0
-     - 0.574 ns
-     - 0.442 ns
-     - 9.57 ns
-     - 2.89 ns
+     - 0.691 ns
+     - 0.376 ns
+     - 9.58 ns
+     - 2.97 ns
      - 99.7%
    * - ss_cold_high
      - 588 mV
      - 0
-     - 0.338 ns
-     - 0.215 ns
-     - 7.94 ns
-     - 3.77 ns
+     - 0.408 ns
+     - 0.249 ns
+     - 7.96 ns
+     - 3.85 ns
      - 99.8%
    * - ff_hot_low
      - 445 mV
      - 0
-     - 0.382 ns
-     - 0.283 ns
-     - 8.16 ns
-     - 4.18 ns
+     - 0.450 ns
+     - 0.263 ns
+     - 8.14 ns
+     - 4.25 ns
      - 99.5%
    * - ss_passives_bcs
      - 495 mV
      - 0
-     - 0.574 ns
-     - 0.442 ns
-     - 9.57 ns
-     - 3.05 ns
+     - 0.691 ns
+     - 0.376 ns
+     - 9.58 ns
+     - 3.13 ns
      - 99.6%
    * - ff_passives_wcs
      - 521 mV
      - 0
-     - 0.281 ns
-     - 0.141 ns
+     - 0.336 ns
+     - 0.212 ns
      - 7.46 ns
-     - 4.26 ns
+     - 4.36 ns
      - 99.7%
 
 Observations
 ------------
 
-- The wake release at ss and 1.08 V is 9.57 ns against 10 ns. The bench's first rising clock
-  edge comes 5.7 ns after SLEEP falls at the pin, and the read at ss -40 C adds 3.9 ns. The
+- The wake release at ss and 1.08 V is 9.58 ns against 10 ns, with SLEEP released at the latest
+  legal time, 0.3 ns before the falling edge. The read at ss -40 C makes most of it. The
   passives do not move it, so this row binds at low supply with slow transistors alone.
-- bcs passives bring VOK 0.17 ns earlier at ss (2.89 ns with wcs, 3.05 ns with bcs).
+- bcs passives bring VOK 0.16 ns earlier at ss (2.97 ns with wcs, 3.13 ns with bcs).
 - Neither the cell nor the slice contains a kit resistor or capacitor, so ss_passives_bcs gives
-  the same figures as ss_cold_low, and ff_passives_wcs stands for the fast corner at 1.32 V.
-  The cell's smallest margin is at ff, 125 C and 1.08 V.
-- The smallest replica margin is at ff_passives_wcs, 0.141 ns. At ss it falls as the supply
-  rises, from 0.442 ns at 1.08 V to 0.215 ns at 1.32 V.
-- signoff runs a mismatch row without a corner list at the first corner only, so each such
+  the same cell and slice figures as ss_cold_low, and ff_passives_wcs stands for the fast corner
+  at 1.32 V. The cell's smallest margin is at ff, 125 C and 1.08 V.
+- The smallest replica margin is at ff_passives_wcs, 0.212 ns. At ss it falls as the supply
+  rises, from 0.376 ns at 1.08 V to 0.249 ns at 1.32 V.
+- signoff runs a mismatch row without a corner list at the typical corner only, so each such
   row of the configuration names its crossings.
 
 Not run
@@ -153,4 +156,4 @@ Not run
   current and the retention figures are therefore not known at the crossings.
 - The pattern, read, write, column and slowclk benches, which are not the shortest bench of
   any block.
-- The extracted array, 30 slice samples (10 were run, as in CI), and ss at 125 C.
+- 30 slice samples (10 were run; CI runs 30 at its five corners), and ss at 125 C.

@@ -137,7 +137,8 @@ after 99 minutes, and ss pattern 0 at 17.3 ns, where KLU stops too. The target e
 stops.
 
 The crossings of the supply, temperature and process ranges (`make crossings`, outside CI) are
-recorded in doc/crossings.rst; they were run on an earlier circuit, with the schematic array.
+recorded in doc/crossings.rst. The last run, on 472a37f, ended with SIGNOFF PASS (wake on the
+extracted array, cell and slice on the schematic).
 
 Run times (CI of f3259bc, eight runs sharing the machine and one Sparse run beside them): the
 pattern runs took 39 to 40 minutes to their stops at ff, sf and tt pattern 1, 59 minutes to
