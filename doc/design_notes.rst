@@ -175,8 +175,8 @@ READY one edge late, and a runt on READY
    gate delay when SLEEP fell and rose again inside one high phase: the falling edge set the
    register and SLP together, and SLP then cleared it. The register now loads ~SLEEP, so an
    edge that finds SLEEP high never sets it. The logic bench fails on any READY rise while
-   SLEEP is high, with a directed case of that release and re-entry (one failure on the
-   earlier RTL, none now).
+   SLEEP is high, with a directed case of that release and re-entry: one failure on the RTL of
+   fa4cc25 (``python3 tb/logic/run.py`` on a copy), none in the CI run of f3259bc.
 
 Sequencer and layout
 --------------------
