@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test build seq gds plot pytest signoff pattern pattern-sparse decks logic pending crossings
+.PHONY: test build seq gds plot pytest signoff pattern pattern-sparse decks logic flow pending crossings waveforms records
 
 test: build pytest signoff
 
@@ -50,6 +50,9 @@ pattern-sparse: seq gds
 logic:
 	$(PYTHON) tb/logic/run.py
 
+flow: seq
+	$(PYTHON) flow/run.py
+
 decks:
 	$(PYTHON) spice/gen_array.py
 	$(PYTHON) tb/gen_decks.py
@@ -61,3 +64,13 @@ pending:
 # The crossings of the supply, temperature and process ranges, outside CI (about an hour on two cores).
 crossings: seq gds
 	signoff run crossings/clads_crossings.toml -j 2
+
+# The datasheet's waveform plots, from a read and a retention run at ss in build/waveforms/ (about
+# eight minutes on one core).
+waveforms: seq gds
+	$(PYTHON) -m clads.waveforms
+
+# The model's records over supply, temperature and time since wake: nine model bench runs through
+# signoff sim, four at a time, then doc/model_*.csv and doc/model_*.png.
+records: seq gds
+	$(PYTHON) tb/model/records.py

@@ -229,6 +229,28 @@ Slice with a fixed address lag and no transient operating point
    five. CI of f3259bc, 30 samples at each corner: 0 errors, write time mean + 3 sigma 0.69 ns
    (ss) at worst, replica margin mean - 3 sigma 0.21 ns (ff) at worst.
 
+Sequencer flow: hold on SLEEP
+   The stock flow placed and routed the sequencer with the slow and fast libraries and a 5%
+   derate, but hold repair on the SLEEP inputs gave up ("Unable to repair all hold checks",
+   RSZ-0064). The clock tree put three buffers ahead of the clock inverter, which took the
+   latency to the SLEEP registers at the slow corner from 0.24 to 0.57 ns, and the only cells
+   the repair tried were the delay gates, whose delay at the slow corner is longer than the
+   setup side of the release window allows. With the delay gates on the flow's don't-use list
+   it added four buffers and hold is met at both corners.
+
+Sequencer flow: derate lost between stages
+   The SDC files that the flow writes at each stage drop ``set_timing_derate``, so the repairs
+   after the clock tree ran without the 5% derate. The flow reads the project's SDC again after
+   the clock tree and before global routing (flow/post_cts.tcl, flow/reload_sdc.tcl), and the
+   final report reads it once more. With the derate set to 1.0 the slacks grow by 0.02 to
+   0.05 ns, so the derate is in force.
+
+Sequencer flow: core size
+   The platform's power grid stops with PDN-0185 on a core under about 54 um on a side, so the
+   65 cells (1,083 um2) sit on a 60.5 um by 64.3 um core, four times their area. The routed
+   block also differs from the simulated netlist in its buffers: global placement removes the
+   five buf_2 that synthesis left on the outputs, and the flow buffers every port.
+
 Storage nodes not found in the extracted array
    The first macro run on the extracted array ignored every ``.ic`` on a cell ("IC on
    non-existent node") and ngspice found no circuit to run: the extraction is flat, so the

@@ -9,8 +9,8 @@ the write controls and the retention of data over sleep. The third round (C1 to 
 read the first whole core as a designer would, with short runs, and then the plan revised after
 it. The fourth round (E1 to E8) read the self-timed macro at its pins on the extracted array.
 The tables keep the result and the test or run that now covers each fault. Figures are
-from runs at the corner named; the macro figures come from the clean-clone CI run of b5dcf43,
-in which every whole-macro bench ran on the extracted array, unless another run is named.
+from runs at the corner named, and each row names its run. The macro figures come from the
+clean-clone CI runs, in which every whole-macro bench ran on the extracted array.
 
 Status says whether the covering run exists and what it showed. A fault whose part is not
 built yet is listed in the pending list of the sign-off configuration.
@@ -29,35 +29,38 @@ built yet is listed in the pending list of the sign-off configuration.
      - A write of 1 in a column leaves X low in every half-selected cell of that column holding
        Q = 1, and X also leaks low when hot. The next write of 0 in the column cuts the pull-up
        of Q and joins the floating Q to X, a drop of 12 to 18% of VDD.
-     - X refresh: in the clock-low phase before a write, REF raises every WL with the BLs
+     - X refresh: at the start of every write (first planned in the clock-low phase before it,
+       moved into the write's own high phase by C4), REF raises every WL with the BLs
        precharged and every VVSS held at VDD, so each X sits at VDD minus a threshold. VVSS
        drivers have their own enable (row select and WL_EN). REF never overlaps WR_EN.
      - ``pattern`` at every corner (half_select), the directed ``column`` bench at every corner
        (writes of 1 and 0 back to back in one column, victims holding 1, X from its operating
-       point), ``write.ref_gap_ns``. Met at every corner. The column bench gives 5.5% (tt), 5.8% (ss), 4.4% (ff), 5.6%
-       (sf) and 4.7% (fs) with no wrong bit. The pattern bench gives 5.6% (tt), 4.4% (ff), 5.7%
-       (sf) and 4.8% (fs). The REF gap is 0.23 ns (ff) to 0.38 ns (ss). Before the VVSS fix of
-       the design notes the column bench showed 9.9% at tt. The pattern at ss gives 5.9% (CI
-       run).
+       point), ``write.ref_gap_ns``. Met at every corner by the column bench, CI of f3259bc:
+       4.82% (tt), 5.02% (ss), 5.84% (ff), 4.35% (sf) and 5.43% (fs) with no wrong bit. In the
+       same run the pattern bench gives 5.32% at fs and stops before its end at the other corners
+       (E5 of the fourth round). The REF gap is 0.26 ns (ff) to 0.41 ns (ss). In the first
+       whole-core runs, before the VVSS fix of the design notes, the column bench showed 9.9% at
+       tt.
    * - R2
      - critical
      - Read data inverted: a discharged BL turned into a 1 at the pin, and a swapped WWLA/WWLB
        would have made the preset equal the pattern, so no write would flip a cell.
      - Q is the data node and the sense path has an even number of inversions from BL to the
        pin.
-     - ``pattern`` compares pins with the written data and prints ``flips``; ``read`` uses
-       different data on each bit. On the schematic array pattern 0 read 256 of 256 bits and
+     - ``pattern`` compares pins with the written data and prints ``flips``; ``read`` reads
+       0000 and 1111 in turn. On the schematic array pattern 0 read 256 of 256 bits and
        flipped 256 cells at tt, sf, ff and fs, and pattern 1 did at tt (CI run of 91ce050); on
-       the extracted array only the fs run finishes (256 and 256), the others stop with
-       "timestep too small" (pending). The read bench reads 1010 after 0101 on the far word, with
-       0 wrong bits at every corner.
+       the extracted array in the CI of f3259bc only the fs run finishes (256 and 256), the others
+       stop with "timestep too small" (pending). The read bench reads word 47 (1111) after the far
+       word 63 (0000) and word 63 after word 47, with 0 wrong bits at every corner and both ss
+       temperatures (CI of f3259bc).
    * - R3
      - critical
      - A clock running at 100 MHz in sleep draws about 35 uA in the sequencer's registers at ff,
        above the 25 uA limit.
      - A kit clock gate (sg13g2_lgcp_1) ahead of the sequencer's registers, off in sleep.
      - ``sleep`` drives the macro pins with CLK running at 100 MHz through sleep and takes the
-       whole macro supply, sequencer included. 15.6 uA at ff 1.32 V 125 C, 4.8 uA at tt (extracted array). The sequencer alone draws 5.5 uA at ff with the clock running, about 4 uA of it the clock into its gates.
+       whole macro supply, sequencer included. 15.5 uA at ff 1.32 V 125 C, 4.8 uA at tt (extracted array, CI of f3259bc). On the circuit of 42aa13d the sequencer alone drew 5.5 uA at ff with the clock running, about 4 uA of it the clock into its gates.
    * - R4
      - serious
      - A VVSS pull-up on VDDP back-feeds the header, the sense precharge meets the BL precharge
@@ -67,17 +70,18 @@ built yet is listed in the pending list of the sign-off configuration.
        gates on VDDP. A small NMOS discharges VDDP in sleep. The wake bench starts from VDDP at
        0 with both the pins and the output latches preset to the inverse of the stored word.
      - ``wake`` at every corner (release_ns, VDDP at clamp release), ``sleep.vddp_v``.
-       Met at every corner. Release to data from the SLEEP pin takes 7.35 ns (ff) to 9.47 ns
-       (ss), VDDP is at 99.5 to 99.7% of VDD when the clamps release, and sleep.vddp_v is at
-       most 1.03 mV (ff).
+       Met at every corner, CI of f3259bc. Release to data from the SLEEP pin takes 7.46 ns (ff)
+       to 9.58 ns (ss), VDDP is at 99.5 to 99.7% of VDD when the clamps release, and
+       sleep.vddp_v is at most 1.04 mV (ff).
    * - R5
      - serious
      - With transparent input latches, new write data reached the WWLA/WWLB drivers before
        WR_EN fell, so the cell just written saw the opposite assist.
      - Inputs held by rising-edge registers for the whole cycle, access enables as gated clocks
        that fall at the falling edge, WL after a delay that tracks the row decode.
-     - ``write`` runs write w, read w, write w+4, read w+1 with the inputs changing 0.2 ns after
-       each edge, at every corner (sequence_errors). sequence_errors is 0 at every corner.
+     - ``write`` runs write w, read w, write w+4, read w+1 with the inputs changing 1 ns before
+       each edge, at every corner (sequence_errors). sequence_errors is 0 at every corner (CI of
+       f3259bc).
    * - R6
      - serious
      - An asynchronous VOK sampled by the sequencer's registers can split them.
@@ -85,29 +89,39 @@ built yet is listed in the pending list of the sign-off configuration.
        clamps and must lead the next rising edge by at least 1 ns.
      - ``wake.vok_margin_ns`` at every corner, and the logic bench's sweep of the SLEEP release
        across one period in 50 ps steps with VOK delays of 1 to 4 ns (2,400 cases in Icarus, no
-       access while VOK was low, no write on the first open edge, smallest VOK lead 1.025 ns).
-       vok_margin_ns is 2.89 ns at worst (ss) and 3.84 ns at tt.
+       access while VOK was low, reads and writes taken from the first open edge with READY high,
+       smallest VOK lead 1.025 ns). vok_margin_ns is 2.97 ns at worst (ss) and 3.90 ns at tt (CI
+       of f3259bc).
    * - R7
      - serious
      - A model of cell current and BL capacitance alone misses the access time by about 40%, and
        the skewed inverter needs a droop of about 0.55 V.
-     - The model adds block runs of periphery delay and sense trip.
-     - Not built yet: the model and its known-answer test. The transistor access time is 2.93 ns at ss -40 C and 2.79 ns at ss 125 C.
+     - The model adds block runs of periphery delay and sense trip. The replica ends the word
+       line and clocks the latch, so the access follows the replica path and the real column
+       only has to be through the trip in time: t = t_periphery + C (VDD - Vtrip) / (Icell -
+       Ileak - Ikeeper) + t_margin + t_sense + t_latch, with the margin what the replica leaves
+       the real BL.
+     - ``model`` bench at every corner and at ss 125 C in CI (``model.access_error_pct``), and
+       tests/test_model.py with a known answer for each equation. Met at every corner in ``make
+       records`` (the model bench through ``signoff sim`` on the circuit of f3dfa34): the model
+       is 1.1% (fs) to 2.7% (ss 125 C) from the transistor read.
    * - R8
      - serious
      - Pattern runs, long sleep benches and faults on pattern rows overrun the CI time.
      - Pattern bench limited to 45 minutes, wake and sleep within 200 ns, faults on short
        benches, an explicit maximum step.
-     - CPU times in the README. Missed. A pattern run takes 35 to 40 minutes while eight runs share the machine, not the
-       20 minutes planned (48 minutes at ss in CI), so its time-out is 90 minutes. The whole CI
-       run took 48 minutes against its 35-minute aim. Listed as pending.
+     - Run times in the README. Missed. In the CI of f3259bc, with eight runs sharing the
+       machine, a pattern run took 38 to 40 minutes to its stop at ff, sf and tt pattern 1 and
+       61 minutes at fs, which finished, against the 30 minutes planned for the longest run, so
+       its time-out is 120 minutes. The whole CI run took 62 minutes against the specification's
+       30-minute aim. Listed as pending.
    * - S1
      - serious
      - A SLEEP release launched from a rising edge is sampled at the next falling edge, so the
        first read comes a cycle later and release to data is about 12 ns; only a release in a
        narrow window before a falling edge meets 10 ns, and the wake bench used that window.
      - SLEEP is released from a falling edge and the next rising edge may carry a read once VOK
-       is high. The wake bench now releases SLEEP 0.2 ns after a falling edge, the least time
+       is high. The wake bench then released SLEEP 0.2 ns after a falling edge, the least time
        VDDP gets before that read.
      - ``wake`` at every corner, now through the sequencer (see D1, which moved the release
        ahead of the falling edge), and the logic bench's release sweep.
@@ -117,19 +131,20 @@ built yet is listed in the pending list of the sign-off configuration.
        WWLB pulses with stale data and undoes the X refresh of half-selected cells.
      - WR_EN is delayed inside the column block until CA and WD have settled and the refresh
        word lines are low, and falls promptly.
-     - ``column`` (back-to-back writes of opposite data in one column, inputs changing 0.2 ns
-       after the edge) and ``write.ref_gap_ns`` at every corner. Met at every corner, worst 5.8% at ss. The REF gap is at least 0.23 ns (ff).
+     - ``column`` (back-to-back writes of opposite data in one column, inputs changing 1 ns
+       before the edge) and ``write.ref_gap_ns`` at every corner. Met at every corner in the CI of f3259bc, worst 5.84% at ff, and the REF gap is at least 0.26 ns (ff).
    * - S3
      - serious
      - No run enters sleep with data and checks the whole array afterwards. An early VOK could
        release the clamps while the drivers settle and overwrite cells elsewhere, and every row
        would still pass.
      - A retention run at every corner, and VDDP recorded when the clamps release.
-     - ``retention``: write, sleep until VDDP has collapsed, wake, read two words, and compare all
-       256 storage nodes with their expected state (bits_lost), at every corner;
-       ``wake.vddp_release_pct`` and ``retention.vddp_release_pct``. Met at every corner: no storage node lost and no wrong read. VDDP has fallen to 1.4 mV
-       or less (ff) before the release and is at 99.6% of VDD or more when the clamps
-       release.
+     - ``retention``: write, sleep until VDDP has collapsed, wake, write on the first edge, read
+       three words, and compare all 256 storage nodes with their expected state (bits_lost), at
+       every corner;
+       ``wake.vddp_release_pct`` and ``retention.vddp_release_pct``. Met at every corner, CI of
+       f3259bc: no storage node lost and no wrong read. VDDP has fallen to 2.0 mV or less (ss)
+       before the release and is at 99.5% of VDD or more when the clamps release.
    * - S4
      - serious
      - A write on the first edge after wake gets less than its 2.5 ns of refresh, because the
@@ -160,7 +175,7 @@ Third round
      - Self-timed write pulse in ``clads_timing``: WWLA or WWLB and the BL pull-down end after a
        pulse of about twice the write time, whatever the clock.
      - ``slowclk`` at ff: writes of 1 and 0 in one column with a 1 us clock-high phase,
-       half_select_pct and errors. 5.8% and no wrong bit at ff.
+       half_select_pct and errors. 5.57% and no wrong bit at ff (CI of f3259bc).
    * - C2
      - serious
      - With DSPS the write VTC is flat, so the static write margin reads the other inverter's
@@ -169,7 +184,7 @@ Third round
        a definition with a known-answer test, and write-ability under mismatch is judged by the
        slice's write time.
      - pytest ``test_flat_write_curve_gives_read_diagonal_crossing`` (0.56 V known answer);
-       ``slice.write_time_ns`` mean + 3 sigma. The known-answer test passes; the slice gives a write time, from the WL's rise in the write pulse, of 0.43 ns (tt) to 0.69 ns (ss) at mean + 3 sigma over 30 samples (CI of f3259bc).
+       ``slice.write_time_ns`` mean + 3 sigma. The known-answer test passes; the slice gives a write time, from the WL's rise in the write pulse, of 0.34 ns (ff) to 0.69 ns (ss) at mean + 3 sigma over 30 samples (CI of f3259bc).
    * - C3
      - serious
      - The read bench discharged 6 of 16 BLs. On worst data the core alone takes about 1.74 pJ at
@@ -177,13 +192,13 @@ Third round
      - The replica ends the read's word line, address and data registers are clocked only on an
        access, and energy is measured on worst data from the macro supply.
      - ``read.energy_pj`` at tt, row 15 all 0 so every BL discharges, sequencer included.
-       Missed: 2.57 pJ at tt in the CI run of 42aa13d, because a nominal cell still discharges its BL fully before the replica event. With the VVSS hold from the refresh only and the replica's VVSS part cut to an eighth of a row, 2.28 pJ on the schematic array and 2.36 pJ on the extracted one. Pending, with three attempts recorded.
+       Missed: 2.57 pJ at tt in the CI run of 42aa13d, because a nominal cell still discharges its BL fully before the replica event. With the VVSS hold from the refresh only and the replica's VVSS part cut to an eighth of a row, 2.28 pJ on the schematic array (``signoff sim`` of 37302ae) and 2.35 pJ on the extracted one (CI of f3259bc). Pending, with three attempts recorded.
    * - C4
      - serious
      - The refresh before a write needed WEN 2.5 ns before its edge.
      - The refresh runs in the write's own high phase from the registered WEN.
      - Every macro bench changes its inputs 1 ns before the capturing edge; ``column`` at every
-       corner. The column case gives 5.1% (sf) to 5.9% (ff) with no wrong bit at every corner.
+       corner. The column case gives 4.35% (sf) to 5.84% (ff) with no wrong bit at every corner (CI of f3259bc).
    * - C5
      - serious
      - Timing was taken from the core's ports, so the clock buffer and gate were missing from
@@ -191,12 +206,12 @@ Third round
      - The synthesised sequencer drives the core in every macro bench; figures from the CLK and
        SLEEP pins.
      - ``read`` and ``wake`` at every corner. The access gate of WL_EN was moved onto CLK after
-       the first netlist put 0.67 ns between CLK and WL_EN at ss. On the extracted array, read access from the CLK pin is 3.83 ns at ss -40 C and 3.74 ns at ss 125 C (binding row met, stretch row missed), 2.27 ns at tt, 1.62 ns at ff, after the enable tracking was shortened (design notes); wake 7.35 ns (ff) to 9.47 ns (ss).
+       the first netlist put 0.67 ns between CLK and WL_EN at ss. On the extracted array in the CI of f3259bc, read access from the CLK pin is 3.80 ns at ss -40 C and 3.76 ns at ss 125 C (binding row met, stretch row missed), 2.27 ns at tt, 1.60 ns at ff, after the enable tracking was shortened (design notes); wake 7.46 ns (ff) to 9.58 ns (ss).
    * - C6
      - serious
      - A read of 0 after 0 showed a 1 at the pins from 0.5 to 2.9 ns after the clock at ss.
      - The replica event clocks the output latch once, gated by RD_EN.
-     - ``read`` over all four data histories, ``read.glitches``. 0 glitches and 0 wrong bits at every corner and at both ss temperatures.
+     - ``read`` over all four data histories, ``read.glitches``. 0 glitches and 0 wrong bits at every corner and at both ss temperatures (CI of f3259bc).
    * - C7
      - serious
      - The periphery's long lines had no wire load.
@@ -212,7 +227,7 @@ Third round
        edge.
      - ``wake`` with a 5.5 ns low phase, at every corner and at ss 125 C; the logic bench's
        sweep. The release is now 0.3 ns before the falling edge, the latest legal time (E3 of
-       the fourth round, with its figures); the logic sweep passes.
+       the fourth round, with its figures); the logic sweep passes (CI of f3259bc).
    * - D2
      - critical
      - A replica inverter on the replica BL fired at 0.52 to 0.62 of the real path's time.
@@ -220,7 +235,7 @@ Third round
        NMOS mux, sense node with precharge and keeper, skewed inverter, and two stages for the
        latch setup.
      - ``slice`` under mismatch at every corner (errors, replica_margin_ns) and ``read`` at sf,
-       far cell, 0 after 1. Slice with 10 samples at tt and ff, with the extracted line loads and the registers' lag measured in the macro: 0 errors, replica margin 0.24 ns (tt) and 0.16 ns (ff) at mean - 3 sigma. The read at sf, 0 after 1, gives 0 wrong bits and 2.98 ns. The slice now runs 30 samples at every corner in CI (E2 of the fourth round, with its figures).
+       far cell, 0 after 1. In the CI run of b5dcf43 the slice, with 10 samples at tt and ff, the extracted line loads and the registers' lag measured in the macro, gave 0 errors and a replica margin of 0.24 ns (tt) and 0.16 ns (ff) at mean - 3 sigma. The read at sf, 0 after 1, gives 0 wrong bits and 3.00 ns (CI of f3259bc). The slice now runs 30 samples at every corner in CI (E2 of the fourth round, with its figures).
    * - D3
      - serious
      - The energy budget lay below the measured figure.
@@ -230,12 +245,14 @@ Third round
      - serious
      - CI time: the ss pattern run took 48 minutes and the sequencer adds devices.
      - One input change time per cycle and a 1 ns step limit on the pattern.
-     - Run times in the README. Missed: on the extracted array with KLU the one pattern run that finishes (fs) takes about 64 minutes and the CI run 66 minutes (CI run of b5dcf43), against 30 and 45 (pending ci_time).
+     - Run times in the README. Missed: on the extracted array with KLU the one pattern run that finishes (fs) took 61 minutes and the whole CI run 62 minutes (CI of f3259bc), against 30 and 45 (pending ci_time).
    * - D5
      - serious
      - The serialised write overran the 4.5 ns high phase at ss.
-     - The decode settles during the refresh, the addressed word line stays up, the pulse is
-       about twice the write time, precharge starts after the pulse.
+     - The decode settles during the refresh, the pulse is about twice the write time,
+       precharge starts after the pulse. The addressed word line first stayed up from the
+       refresh into the pulse; since E1 it falls with the others and rises again with the
+       pulse.
      - ``write`` and ``column`` at ss through the pins. Those write times started at WWLA/WWLB; timed from the WL's rise in the pulse and with the 4.5 ns high phase, see E1 of the fourth round. Column case 5.0% at ss (CI of f3259bc).
 
 

@@ -299,7 +299,10 @@ def read_bench():
     begin, end = times[first], times[first + 3]
     measures += f".meas tran read_charge integ i(VDD) from={begin:.1f}n to={end:.1f}n\n"
     measures += ".meas tran energy_pj param='-1e12*read_charge*vdd/3'\n"
-    saves = pin_saves() + ["i(VDD)"]
+    # Read path of bit 3 for the datasheet's waveform
+    path = [f"v({CORE}.{node})" for node in ("wl15", "vvss15", "bl15", "sn3", "replica_bl",
+                                              "capture")]
+    saves = pin_saves() + ["i(VDD)"] + path
     text = deck("read bench", cycles, state, measures, saves, raw="read.raw")
     return text, schedule(cycles, state)
 
@@ -378,8 +381,14 @@ def write_bench():
         lefts.append(f"(clk_fall_{index}-wl_off_{index})")
     measures += f".meas tran phase_left_ns param='1e9*{nested('min', lefts)}'\n"
 
+    # Supply energy of the two far-cell writes, each of which flips all four bits
+    begin, end = times[first], times[first + 2]
+    measures += f".meas tran write_charge integ i(VDD) from={begin:.1f}n to={end:.1f}n\n"
+    measures += ".meas tran energy_pj param='-1e12*write_charge*vdd/2'\n"
+
     saves = pin_saves() + storage_nodes() + [f"v({wl})", f"v({CORE}.wl0)",
-                                             f"v({CORE}.wwla{column})", f"v({CORE}.wwlb{column})"]
+                                             f"v({CORE}.wwla{column})", f"v({CORE}.wwlb{column})",
+                                             "i(VDD)"]
     text = deck("write bench", cycles, state, measures, saves, raw="write.raw")
     return text, schedule(cycles, state)
 

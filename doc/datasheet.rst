@@ -1,0 +1,572 @@
+CLADS datasheet
+===============
+
+CLADS is a synchronous single-port SRAM macro of 64 words by 4 bits on IHP SG13G2, built from
+sg13_lv devices for 1.08 to 1.32 V and -40 to 125 C. Its 16 x 16 array of 10T cells reads
+single-ended through a decoupled read stack and writes with data-dependent stack PMOS switching
+(DSPS), so a half-selected cell keeps its data and the four bits of a word sit four columns
+apart. The periphery sits behind a PMOS header and sleeps while the array keeps its contents.
+The cell and its write assist follow Sinha and Islam, "Low-power half-select free single-ended
+10 transistor SRAM cell", Microsystem Technologies, 2016 (Sections 3.1, 3.2 and 4).
+
+Every access ends by itself. A replica of the read path ends the read's word line and clocks the
+output latches once, and a write runs a refresh of every cell's internal node X, then a
+self-timed pulse on WWLA or WWLB with the BL pull-down. A slower clock, a longer high phase or a
+clock stopped in either phase therefore changes no data and no output.
+
+.. list-table::
+   :widths: 30 70
+
+   * - organisation
+     - 64 words x 4 bits, one port, column mux 4 (bit b of column select c in physical column
+       4b + c)
+   * - array
+     - 16 rows x 16 columns of 10T cells, cell 3.0 um x 4.9 um, array 48.0 um x 78.4 um
+       (4,320 um2 with its ring)
+   * - periphery
+     - schematic with estimated wire loads, not drawn, so the macro area is not known yet
+   * - supply and temperature
+     - VDD 1.08 to 1.32 V, -40 to 125 C, one supply (VDDP is internal)
+   * - clock
+     - up to 100 MHz, high phase at least 4.5 ns, no lower limit on frequency
+
+Block diagram
+-------------
+
+::
+
+    CLK  A0..A5  D0..D3  REN  WEN  SLEEP                       READY
+     |      |       |     |    |     |                           ^
+   +-v------v-------v-----v----v-----v---------------------------+---+
+   | clads_seq: input registers, access clock gates, sleep        |
+   | handshake (rtl/clads_seq.sv on sg13g2_stdcell)               |
+   +----+-------------+----------------------+--------------------+--+
+        | RA CA WD    | PRE_B WL_EN WR_EN     | SLP
+        |             | RD_EN                 |
+   +----v-------------v----------------------v-----------------------+
+   | clads_core                                                      |
+   |   clads_rows     NAND predecode, WL and VVSS drivers            |
+   |   clads_array    16 x 16 10T cells                              |
+   |   clads_columns  BL precharge, write pull-down, WWLA/WWLB, mux  |
+   |   clads_sense    keeper node, skewed inverter, output latch     |
+   |   clads_timing   replica read path, refresh and write timers    |
+   |   clads_power    header VDD to VDDP, clamps, VOK detector       |
+   |   clads_wires    estimated wire loads of the periphery          |
+   +--------------------------------+--------------------------------+
+                                    v
+                                 Q0..Q3
+
+The figure below shows one cell and the lower-left corner of the drawn array (``make plot``).
+
+.. image:: clads_array.png
+   :width: 90%
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 22 52
+
+   * - pin
+     - direction
+     - sensitivity
+     - function
+   * - CLK
+     - in
+     - clock
+     - rising edge starts an access, falling edge samples SLEEP
+   * - A5..A2
+     - in
+     - rising CLK
+     - row address
+   * - A1..A0
+     - in
+     - rising CLK
+     - column select
+   * - D0..D3
+     - in
+     - rising CLK
+     - write data
+   * - REN
+     - in
+     - rising CLK
+     - read in this cycle
+   * - WEN
+     - in
+     - rising CLK
+     - write in this cycle (a cycle with REN and WEN both high is a write)
+   * - SLEEP
+     - in
+     - falling CLK, level
+     - enters sleep when high at a falling edge, and its fall turns the header on at once (also
+       the reset)
+   * - Q0..Q3
+     - out
+     - replica event
+     - read data, held from one read to the next and through sleep
+   * - READY
+     - out
+     - falling CLK
+     - high: the next rising edge may carry a read or a write
+   * - VDD, VSS
+     - supply
+     -
+     -
+
+Every bench drives the inputs through sg13g2_buf_2 with 100 ps edges and loads each output with
+a sg13g2_buf_4 input and 10 fF.
+
+Operation
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - READY
+     - REN
+     - WEN
+     - operation on the rising edge
+   * - 0
+     - any
+     - any
+     - none
+   * - 1
+     - 0
+     - 0
+     - none, Q holds
+   * - 1
+     - 1
+     - 0
+     - read
+   * - 1
+     - any
+     - 1
+     - write, Q holds
+
+Read
+   The sequencer captures A and REN on the rising edge. The addressed WL rises after a delay
+   that tracks the row decode, its VVSS falls, and a cell holding 0 discharges its BL through the
+   read stack. The sense node behind the 4:1 mux trips a skewed inverter. The replica path, a
+   copy of the whole read path made slower than a cell at -3 sigma, ends the word line and clocks
+   the output latch once, so Q changes at most once per read and only to the read data. Precharge
+   runs in the clock-low phase.
+
+Write
+   A write starts in its own high phase. Every WL rises for the refresh while the BLs stay
+   precharged and every VVSS stays at VDD, and falls when the refresh ends. The addressed WL then
+   rises again together with WWLA (write 0) or WWLB (write 1) and the BL pull-down of the
+   selected column of each bit, for a self-timed pulse. The half-selected cells of the written
+   columns lose their pull-up only for that pulse, whatever the clock period. The write time is
+   counted from that second WL rise.
+
+Sleep and wake
+   SLEEP is sampled on falling edges. A falling edge that finds SLEEP high drops READY, engages
+   the clamps (every WL, WWLA and WWLB low, every VVSS at VDD) and turns the header off. Sleep
+   entry clears the address and data registers, and Q holds. The array stays on VDD and keeps
+   its data. Every bench enters sleep from a cycle without an access.
+
+   When SLEEP falls the header turns on at once, and VOK, the detector on VDDP, rises and
+   releases the clamps. The falling edge that samples the release raises READY, and the next
+   rising edge takes reads and writes. VOK leads that edge by at least 1 ns, so the read and the
+   write refresh of the first edge both find the array's lines free.
+
+Release window
+   SLEEP may fall at any time except from 0.3 ns before to 0.2 ns after a falling edge of CLK. A
+   release at least 0.3 ns before a falling edge raises READY at that edge. A release earlier in
+   the cycle waits for the same edge. Wake is given from the latest legal release, 0.3 ns before
+   the falling edge that precedes the read edge. A release at the earliest legal time, 0.2 ns
+   after the previous falling edge, waits 9.5 ns longer at 100 MHz.
+
+First edge after wake
+   The first rising edge after READY rises may carry a read or a write. The retention bench
+   writes on that edge at every corner (see Reliability).
+
+Clock and reset
+   The clock high phase must be at least 4.5 ns. The benches run low phases of 5.0 and 5.5 ns,
+   and a shorter low phase is not characterised. Any slower clock is allowed, and the slow-clock
+   bench holds the clock high for 1 us at ff. SLEEP doubles as reset, because the macro has no reset pin. It must be high for at
+   least two clock cycles after power-up, which leaves every sequencer output known.
+
+The two plots below are drawn by ``make waveforms`` (clads/waveforms.py) from the read and
+retention benches, which it runs through ``signoff sim`` at ss (1.08 V, -40 C, extracted array)
+into build/waveforms/. They were made on the circuit of f3dfa34, and both runs printed the same
+figures as the CI run (read access 3.80 ns, retention excursion 4.35%). The read bench saves
+only its pins and the macro supply current, so the word line, BL and replica event are not
+shown. The wake bench writes no raw file, so the wake is drawn from the retention bench. It
+releases SLEEP 0.3 ns before a falling edge in the same way, writes on the first edge and reads
+on the second.
+
+.. image:: read_waveform.png
+   :width: 90%
+
+.. image:: wake_waveform.png
+   :width: 90%
+
+Operating conditions and corners
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - VDD
+     - temperature
+     - resistors, capacitors
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss
+     - ss
+     - 1.08 V
+     - -40 C (and 125 C where a column says so)
+     - wcs
+   * - ff
+     - ff
+     - 1.32 V
+     - 125 C
+     - bcs
+   * - sf
+     - sf
+     - 1.08 V
+     - -40 C
+     - typical
+   * - fs
+     - fs
+     - 1.32 V
+     - 125 C
+     - typical
+
+Unless a row names another run, every figure below comes from the clean-clone CI run of f3259bc
+(``.ci/run``, which runs ``signoff run signoff/clads.toml``), with ngspice 45 and the kit's
+sg13_lv models. "Extracted" means the drawn array's C-only extraction (Magic) with the
+periphery on its schematic, estimated wire loads for its long lines (clads_wires) and the
+synthesised sequencer as kit cells, driven through the macro pins. The bench figure that each
+row reports is named as bench.figure.
+
+Timing characteristics
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 7 7 7 7 7 7 19
+
+   * - parameter
+     - limit
+     - tt
+     - ss
+     - ss 125 C
+     - ff
+     - sf
+     - fs
+     - source
+   * - read access, CLK at 50% to the last Q at 50% (read.access_ns), ns
+     - 4.0 at ss
+     - 2.27
+     - 3.80
+     - 3.76
+     - 1.60
+     - 3.00
+     - 1.96
+     - extracted
+   * - write time, addressed WL rise in the pulse to the flipped node within 10% of its rail
+       (write.time_ns), ns
+     - 1.5
+     - 0.46
+     - 0.74
+     - not run
+     - 0.35
+     - 0.57
+     - 0.42
+     - extracted
+   * - addressed WL low ahead of the CLK fall, 4.5 ns high phase (write.phase_left_ns), ns
+     -
+     - 1.58
+     - 0.17
+     - not run
+     - 2.12
+     - 1.04
+     - 1.71
+     - extracted
+   * - gap between refresh and write word lines (write.ref_gap_ns), ns
+     - 0.1
+     - 0.30
+     - 0.41
+     - not run
+     - 0.26
+     - 0.33
+     - 0.31
+     - extracted
+   * - wake, SLEEP at 50% to the last Q at 50%, latest legal release (wake.release_ns), ns
+     - 10
+     - 8.10
+     - 9.58
+     - 9.54
+     - 7.46
+     - 8.80
+     - 7.81
+     - extracted
+   * - VOK ahead of the first rising edge after release (wake.vok_margin_ns), ns
+     - 1.0
+     - 3.90
+     - 2.97
+     - 3.39
+     - 4.54
+     - 3.57
+     - 4.20
+     - extracted
+   * - VDDP when VOK releases the clamps (wake.vddp_release_pct), % of VDD
+     - 85
+     - 99.68
+     - 99.73
+     - 99.53
+     - 99.57
+     - 99.74
+     - 99.56
+     - extracted
+
+The read access at ss misses the specification's 3.0 ns stretch row. Wake from the earliest
+legal release is the same run plus 9.5 ns, about 19.1 ns at ss.
+
+Input timing is set by the sequencer's registers and clock gates. The figures below are from
+OpenSTA on the synthesised sequencer with the kit's slow library (1.08 V, 125 C) and an ideal
+clock at the pin, as recorded in the project README. No script for that run is committed and it
+is not part of CI. The benches change every input 1 ns before the edge that captures it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+   * - setup of A, D, REN, WEN to the rising CLK edge
+     - 0.5 ns
+     - OpenSTA, sequencer netlist
+   * - hold of A, D, REN, WEN after the rising CLK edge
+     - 1.0 ns
+     - OpenSTA, sequencer netlist
+   * - CLK high phase
+     - at least 4.5 ns
+     - write bench at every corner
+   * - SLEEP release window around a falling CLK edge
+     - 0.3 ns before to 0.2 ns after
+     - logic bench (Icarus) outside the window, wake bench at 0.3 ns before
+
+.. FLOW: worst setup and hold slack of the routed sequencer at the slow and at the fast corner
+   (5% derate), and the violations left after detailed routing, from the flow script, with the
+   run that made them.
+
+Power characteristics
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 7 7 7 7 7 7 19
+
+   * - parameter
+     - limit
+     - tt
+     - ss
+     - ss 125 C
+     - ff
+     - sf
+     - fs
+     - source
+   * - read energy, macro supply over three reads of the all-0 word 63, sequencer included
+       (read.energy_pj), pJ
+     - 2 at tt
+     - 2.35
+     - 1.84
+     - 1.88
+     - 3.29
+     - 1.87
+     - 3.02
+     - extracted
+   * - write energy
+     -
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+     - the write bench prints none
+   * - sleep current, whole macro with CLK running at 100 MHz, mean over 50 to 100 ns
+       (sleep.current_ua), uA
+     - 25 at ff
+     - 4.83
+     - 4.32
+     - not run
+     - 15.46
+     - 4.36
+     - 8.46
+     - extracted
+   * - VDDP in sleep, same interval (sleep.vddp_v), mV
+     - 100
+     - 0.63
+     - 0.70
+     - not run
+     - 1.04
+     - 0.69
+     - 0.78
+     - extracted
+
+The specification holds read energy at tt only, where it misses the 2 pJ limit. The read bench
+reads the same word three times, so the address does not toggle.
+
+Reliability
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 7 7 7 7 7 19
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - source
+   * - half-selected storage-node excursion over the full pattern (pattern.half_select_pct), %
+       of VDD
+     - 10
+     - 4.65 (1)
+     - not measured
+     - not measured
+     - not measured
+     - 5.32
+     - extracted
+   * - column half-select, writes of 1 and 0 back to back in one column
+       (column.half_select_pct), %
+     - 10
+     - 4.82
+     - 5.02
+     - 5.84
+     - 4.35
+     - 5.43
+     - extracted
+   * - the same with a 1 us clock-high phase (slowclk.half_select_pct), %
+     - 10
+     - not run
+     - not run
+     - 5.57
+     - not run
+     - not run
+     - extracted
+   * - excursion over sleep, wake and a write on the first edge (retention.half_select_pct), %
+     - 10
+     - 4.60
+     - 4.35
+     - 5.46
+     - 4.04
+     - 5.05
+     - extracted
+   * - VDDP in sleep before the release, retention bench (retention.vddp_asleep_v), mV
+     -
+     - 1.34
+     - 2.00
+     - 1.73
+     - 1.76
+     - 1.63
+     - extracted
+   * - slice write time, mean + 3 sigma of 30 samples (slice.write_time_ns), ns
+     - 1.5
+     - 0.43
+     - 0.69
+     - 0.34
+     - 0.54
+     - 0.40
+     - schematic cells, extracted line loads
+   * - slice replica margin over the real sense output, mean - 3 sigma of 30 samples
+       (slice.replica_margin_ns), ns
+     - 0
+     - 0.25
+     - 0.35
+     - 0.21
+     - 0.24
+     - 0.24
+     - schematic cells, extracted line loads
+   * - write noise margin with the assist applied, mean - 3 sigma of 50 samples
+       (wnm.margin_mv), mV
+     - 100 at ss
+     - not run
+     - 495
+     - not run
+     - not run
+     - not run
+     - schematic cell
+
+(1) tt pattern 0 on Sparse 1.3 (``make pattern-sparse`` on 7f37381, the circuit of f3259bc),
+and in ``signoff sim`` of fa4cc25 with KLU (4.65%) and with trtol = 3 (5.21%). The default step
+control reads this excursion about half a point low against trtol = 3.
+
+No run showed a wrong bit. The following count 0 at every corner they ran:
+
+- the read bench, wrong bits and Q transitions that do not go to the read data (also at
+  ss 125 C)
+- the write sequence (write w, read w, write w+4, read w+1) in the write bench
+- the column and slow-clock cases, at the pins and in the array
+- the retention bench, all 256 storage nodes after sleep and wake, and the reads after it
+- the slice, in all 150 samples
+
+The fs pattern read back 256 of 256 bits and flipped all 256 cells.
+
+The mismatch runs use fixed seeds. The slice is one column of 16 cells with its precharge,
+write pull-down, WWLA/WWLB drivers, mux, sense bit, output latch and replica path, its
+registers driven through kit flops behind kit clock gates as in the sequencer, and writes and
+reads both values on the far cell. The write margin is the static margin of one cell. With DSPS
+the write curve is flat and the margin reads near the other inverter's trip, so write-ability
+under mismatch is judged by the slice's write time.
+
+The array's own sign-off (``signoff run signoff/clads_array.toml`` in the same CI run) gives
+zero DRC errors, an LVS match and a far-cell write time of 0.22 ns (ff) to 0.49 ns (ss) on its
+extraction alone. The extracted array lines are at most: BL 15.6 fF, WL 18.9 fF, VVSS 12.9 fF,
+WWLA 21.8 fF and WWLB 19.6 fF.
+
+At the crossings of the ranges (``make crossings`` on 472a37f, schematic cell and slice with 10
+samples, extracted array in the wake bench) every row held. The smallest write margin there is
+445 mV (ff, 1.08 V, 125 C), the largest slice write time 0.691 ns and the smallest replica margin
+0.212 ns (ff, 1.32 V, 125 C, wcs passives), and the wake release at most 9.58 ns.
+
+Model
+-----
+
+The model of access time and per-bit read error against supply, temperature and time since wake
+is not built yet, so this datasheet gives no model figure.
+
+.. MODEL: access time against supply and temperature, model curves with the transistor points
+   of the read bench (doc/model_access.png), and the model's agreement with the transistors at
+   each corner (limit 15%), with the run that made them.
+
+.. MODEL: per-bit read error against supply at ss 125 C (doc/model_ber.png) and the lowest supply
+   with an error below 1e-6 (stretch row, at most 0.9 V), with the run that made them.
+
+Not met or not shown
+--------------------
+
+- Function over the full pattern at every corner: not shown. ngspice 45 stops the pattern runs
+  on the extracted array with "timestep too small" after a Newton iterate turns into NaN on a
+  long step. ss stops at 17.3 ns (in the power-up release), ff at 691.3 ns, sf at 692.2 ns, tt
+  pattern 0 at 1,191.8 ns (53rd read) and tt pattern 1 at 711.7 ns (5th read). Only fs runs
+  through, with 256 of 256 bits. tt pattern 0 read back 256 of 256 bits in ``signoff sim`` of
+  fa4cc25 (KLU, and again with trtol = 3) and on Sparse 1.3 on 7f37381, which also stopped tt
+  pattern 1 at 741.7 ns and ss at 17.3 ns. The stop follows the step history and not a state of
+  the circuit (design notes, "Pattern runs stopping: a Newton iterate that turns into NaN").
+- Half-select excursion over the full pattern at ss, ff and sf: not measured, for the same
+  reason. The column, write, slow-clock and retention benches cover half-selected cells at
+  every corner.
+- Read energy at tt: 2.35 pJ against 2 pJ. A nominal cell discharges its BL fully before the
+  replica event, and the energy on reads alternating between two all-0 words, with its split
+  per block, has not been run.
+- Read access stretch row at ss: 3.80 ns against 3.0 ns.
+- Write energy: not measured.
+- Sleep current and retention at ss 125 C and at the crossings: not run.
+- Model agreement and model Vmin: the model is not built.
+- Sequencer slack and routing: the flow script is not built.
+- Macro layout: only the array is drawn, so every macro figure has the periphery on its
+  schematic with estimated wire loads.

@@ -152,8 +152,10 @@ Rows not met, and every part not built yet, are listed in `signoff/pending`, whi
 ## Use
 
 The project needs `signoff` (the sign-off command installed on this machine), ngspice 45 with
-the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with its built-in read_slang), Icarus Verilog, GNU
-make, and Python 3 with numpy, pytest and the klayout module. Only a last
+the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with its built-in read_slang), Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, GNU make and `time`, and
+Python 3 with numpy, pyyaml, pytest and the klayout module; the plots (`make records`, `make
+waveforms`) also need matplotlib. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing
 item is on the pending list.
 
@@ -162,6 +164,9 @@ make build      # the sequencer netlist (build/syn/) and the array GDS (build/gd
 make logic      # the sequencer's Icarus benches
 make pattern    # the whole macro writes and reads the checkerboard at tt
 make pattern-sparse   # the pattern on Sparse 1.3 at tt and ss, outside CI
+make flow       # the sequencer through OpenROAD-flow-scripts, slow and fast corners
+make records    # the model over supply, temperature and time since wake, tables and plots in doc/
+make waveforms  # the datasheet's read and wake plots
 make test       # build, pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -180,10 +185,11 @@ hand-written.
 | spice/ | one block a file, each a SPICE subcircuit |
 | rtl/ | the sequencer |
 | syn/ | its synthesis script |
+| flow/ | the sequencer's OpenROAD flow: script, configuration, SDC and hooks |
 | layout/ | the array layout script and the rule measurements |
-| tb/ | ngspice benches, tb/logic/ for the sequencer's Icarus benches |
-| clads/ | Python measurements: storage-node and pin checks, cell margins |
+| tb/ | ngspice benches, tb/logic/ for the sequencer's Icarus benches, tb/model/ for the model bench and its records |
+| clads/ | Python measurements (storage-node and pin checks, cell margins), the access and bit-error model, the waveform plots |
 | tests/ | pytest cases, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/, sparse/ | configurations run outside CI: the crossings of the ranges, the pattern on Sparse 1.3 |
-| doc/ | design review, design notes and the array plot |
+| doc/ | datasheet, design review, design notes, crossings, the model's tables and the plots |
