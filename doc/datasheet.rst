@@ -190,12 +190,12 @@ Clock and reset
 
 The two plots below are drawn by ``make waveforms`` (clads/waveforms.py) from the read and
 retention benches, which it runs through ``signoff sim`` at ss (1.08 V, -40 C, extracted array)
-into build/waveforms/. They were made on the circuit of f3dfa34, and both runs printed the same
-figures as the CI run (read access 3.80 ns, retention excursion 4.35%). The read bench saves
-only its pins and the macro supply current, so the word line, BL and replica event are not
-shown. The wake bench writes no raw file, so the wake is drawn from the retention bench. It
-releases SLEEP 0.3 ns before a falling edge in the same way, writes on the first edge and reads
-on the second.
+into build/waveforms/. They were made on the circuit of 1350ace, and both runs printed the same
+figures as the CI run (read access 3.80 ns, retention excursion 4.35%). The read plot shows the
+read path of bit 3: the word line and VVSS of row 15, its BL, the sense node behind the mux, the
+replica BL and the capture pulse that clocks the output latches. The wake bench writes no raw
+file, so the wake is drawn from the retention bench. It releases SLEEP 0.3 ns before a falling
+edge in the same way, writes on the first edge and reads on the second.
 
 .. image:: read_waveform.png
    :width: 90%
@@ -240,7 +240,7 @@ Operating conditions and corners
      - 125 C
      - typical
 
-Unless a row names another run, every figure below comes from the clean-clone CI run of f3259bc
+Unless a row names another run, every figure below comes from the clean-clone CI run of 1350ace
 (``.ci/run``, which runs ``signoff run signoff/clads.toml``), with ngspice 45 and the kit's
 sg13_lv models. "Extracted" means the drawn array's C-only extraction (Magic) with the
 periphery on its schematic, estimated wire loads for its long lines (clads_wires) and the
@@ -331,10 +331,12 @@ Timing characteristics
 The read access at ss misses the specification's 3.0 ns stretch row. Wake from the earliest
 legal release is the same run plus 9.5 ns, about 19.1 ns at ss.
 
-Input timing is set by the sequencer's registers and clock gates. The figures below are from
-OpenSTA on the synthesised sequencer with the kit's slow library (1.08 V, 125 C) and an ideal
-clock at the pin, as recorded in the project README. No script for that run is committed and it
-is not part of CI. The benches change every input 1 ns before the edge that captures it.
+Input timing is set by the sequencer's registers and clock gates. The setup, hold and release
+window below are the constraints of the sequencer's flow (flow/clads_seq.sdc): the sequencer is
+placed, routed and timed by OpenSTA with the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries, a propagated clock, a 5% derate and the core's port loads, and every path
+meets them with positive slack. The benches change every input 1 ns before the edge that
+captures it.
 
 .. list-table::
    :header-rows: 1
@@ -344,20 +346,44 @@ is not part of CI. The benches change every input 1 ns before the edge that capt
      - source
    * - setup of A, D, REN, WEN to the rising CLK edge
      - 0.5 ns
-     - OpenSTA, sequencer netlist
+     - routed sequencer, slow and fast libraries, 5% derate (flow)
    * - hold of A, D, REN, WEN after the rising CLK edge
      - 1.0 ns
-     - OpenSTA, sequencer netlist
+     - routed sequencer, slow and fast libraries, 5% derate (flow)
    * - CLK high phase
      - at least 4.5 ns
-     - write bench at every corner
+     - write bench at every corner, flow
    * - SLEEP release window around a falling CLK edge
      - 0.3 ns before to 0.2 ns after
-     - logic bench (Icarus) outside the window, wake bench at 0.3 ns before
+     - flow, logic bench (Icarus) outside the window, wake bench at 0.3 ns before
 
-.. FLOW: worst setup and hold slack of the routed sequencer at the slow and at the fast corner
-   (5% derate), and the violations left after detailed routing, from the flow script, with the
-   run that made them.
+The flow holds each core input (RA, CA, WD, the gated enables and SLP) to 2.0 ns after the CLK
+edge that moves it, the part of the 4.5 ns high phase that the refresh, the word-line
+turnaround and the write pulse leave at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sequencer flow figure
+     - limit
+     - value
+     - source
+   * - worst setup or hold slack, slow library (flow.slack_slow_ns)
+     - 0
+     - 0.1225 ns (setup 0.1225, hold 0.1353)
+     - routed, CI of 1350ace
+   * - worst setup or hold slack, fast library (flow.slack_fast_ns)
+     - 0
+     - 0.1614 ns (setup 0.2373, hold 0.1614)
+     - routed, CI of 1350ace
+   * - violations after detailed routing (flow.route_violations)
+     - 0
+     - 0
+     - routed, CI of 1350ace
+
+The routed sequencer holds 65 cells (1,083 um2) on a 60.5 um by 64.3 um core. It is a view for
+timing: the flow buffers every port and drops the five output buffers of the synthesised
+netlist, which the macro benches simulate as it is.
 
 Power characteristics
 ---------------------
@@ -385,15 +411,16 @@ Power characteristics
      - 1.87
      - 3.02
      - extracted
-   * - write energy
+   * - write energy, macro supply over two writes of the far word that flip all four bits
+       (1111 over 0000, then 0000), sequencer included (write.energy_pj), pJ
      -
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - the write bench prints none
+     - 4.59
+     - 3.48
+     - not run
+     - 6.32
+     - 3.57
+     - 5.93
+     - extracted
    * - sleep current, whole macro with CLK running at 100 MHz, mean over 50 to 100 ns
        (sleep.current_ua), uA
      - 25 at ff
@@ -536,15 +563,131 @@ samples, extracted array in the wake bench) every row held. The smallest write m
 Model
 -----
 
-The model of access time and per-bit read error against supply, temperature and time since wake
-is not built yet, so this datasheet gives no model figure.
+The read access follows the replica path: the replica ends the word line and clocks the output
+latches, and the real column only has to pull its sense node through the trip before the
+capture pulse. The model (clads/model.py) writes the access at supply V as::
 
-.. MODEL: access time against supply and temperature, model curves with the transistor points
-   of the read bench (doc/model_access.png), and the model's agreement with the transistors at
-   each corner (limit 15%), with the run that made them.
+   t = t_periphery + C (V - Vtrip) / (Icell - Ileak - Ikeeper) + t_margin + t_sense + t_latch
 
-.. MODEL: per-bit read error against supply at ss 125 C (doc/model_ber.png) and the lowest supply
-   with an error below 1e-6 (stretch row, at most 0.9 V), with the run that made them.
+where the second term is the worst real column, C its BL and sense-node capacitance, and
+t_margin what the replica leaves it before the capture pulse. The periphery, sense and latch
+delays are fitted against supply from block runs, the cell, leakage, keeper and trip terms are
+tables over supply, and time since wake enters through VDDP, fitted as an exponential after the
+release. A read of 0 fails when the cell current is too low to reach the trip before the
+capture pulse, so the per-bit read error is the Gaussian tail of the cell current below that
+requirement, with the sigma from 64 fixed-seed mismatch samples of cell current and sense trip.
+
+The model bench fits the model at each corner from its own block runs and runs the transistor
+read of the macro at the same corner. Figures of the clean-clone CI run of 1350ace:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss 125 C
+     - ff
+     - sf
+     - fs
+     - source
+   * - model read access (model.access_ns), ns
+     - 2.24
+     - 3.71
+     - 3.66
+     - 1.62
+     - 2.93
+     - 1.98
+     - model
+   * - of which periphery, CLK to the replica VVSS at 20% (t_periphery_ns), ns
+     - 1.14
+     - 1.84
+     - 1.86
+     - 0.84
+     - 1.40
+     - 1.04
+     - model
+   * - of which worst real column through the trip (t_bitline_ns), ns
+     - 0.19
+     - 0.39
+     - 0.33
+     - 0.11
+     - 0.33
+     - 0.14
+     - model
+   * - cell read current (icell_ua), uA
+     - 75.9
+     - 41.3
+     - 40.6
+     - 104.4
+     - 46.3
+     - 97.4
+     - block run
+   * - sense trip (trip_v), V
+     - 0.64
+     - 0.46
+     - 0.57
+     - 0.85
+     - 0.48
+     - 0.79
+     - block run
+   * - BL and sense-node capacitance (c_bl_ff), fF
+     - 25.4
+     - 25.7
+     - 25.8
+     - 25.3
+     - 25.6
+     - 26.0
+     - extracted array and block run
+   * - transistor read access (model.transistor_access_ns), ns
+     - 2.28
+     - 3.80
+     - 3.76
+     - 1.60
+     - 2.97
+     - 1.96
+     - extracted
+   * - model against the transistors (model.access_error_pct), %, limit 15
+     - 1.83
+     - 2.31
+     - 2.68
+     - 1.56
+     - 1.40
+     - 1.08
+     - model bench
+   * - per-bit read error at the corner's supply, log10
+     - -99.9
+     - -44.4
+     - -69.4
+     - -172.6
+     - -46.0
+     - -163.6
+     - model
+
+The model agrees with the transistor read within 15% at every corner, as the specification
+requires. At ss 125 C the per-bit read error stays below 1e-6 down to 0.70 V, the lowest supply
+that the block runs cover (7e-12 there), so the lowest supply with an error below 1e-6 is at
+most 0.70 V against the 0.9 V stretch row. The cold corners cross 1e-6 inside the covered range,
+at 0.737 V (ss -40 C) and 0.727 V (sf -40 C) (``make records``, see below).
+
+The records below come from ``make records`` (tb/model/records.py), which runs the model bench
+through ``signoff sim`` at the five corners and at ss 27 C, ss 125 C, tt -40 C and tt 125 C,
+and writes doc/model_access.csv, doc/model_ber.csv and doc/model_wake.csv with the two plots
+(tb/model/plot.py). On 1350ace it took 33 minutes, four runs at a time beside a sign-off run, and
+wrote the committed tables and plots again byte for byte. The transistor points are the model bench's own reads at the
+five corners and at ss 125 C. The wake table gives the access of a read that starts a given
+time after the release, at tt and ss. At ss VDDP is 0.57 V 1 ns after the release, below the
+range of the block runs, so the table gives no access there; a read starting 1.5 ns after the
+release takes 4.69 ns, one starting after 2 ns 3.83 ns, and from 3 ns on the access is within
+0.01 ns of its settled 3.71 ns. At tt a read starting 1 ns after the release takes 2.68 ns
+against 2.24 ns settled. The model leaves out the VOK clamps and READY, which hold
+the first read back until VDDP has settled, so the macro's own wake is the wake bench's figure.
+
+.. image:: model_access.png
+   :width: 90%
+
+.. image:: model_ber.png
+   :width: 90%
 
 Not met or not shown
 --------------------
@@ -564,9 +707,8 @@ Not met or not shown
   replica event, and the energy on reads alternating between two all-0 words, with its split
   per block, has not been run.
 - Read access stretch row at ss: 3.80 ns against 3.0 ns.
-- Write energy: not measured.
 - Sleep current and retention at ss 125 C and at the crossings: not run.
-- Model agreement and model Vmin: the model is not built.
-- Sequencer slack and routing: the flow script is not built.
+- Model Vmin at ss 125 C: bounded, not found. The per-bit read error is below 1e-6 at 0.70 V,
+  the lowest supply that the model's block runs cover.
 - Macro layout: only the array is drawn, so every macro figure has the periphery on its
   schematic with estimated wire loads.

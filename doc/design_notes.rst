@@ -366,6 +366,45 @@ Pattern run stopping with "timestep too small"
    state of the circuit that a short run reaches; not resolved, and the rows stay on the
    pending list.
 
+Model
+-----
+
+Periphery delay timed from the word line
+   The first fit took the periphery delay to the replica's word line or to its VVSS at 50%, and
+   the bit-line term C (VDD - Vtrip) / I then missed a 0.1 to 0.4 ns onset, while the VVSS
+   driver is still pulling the read stacks' sources down. The periphery delay now ends at the
+   replica VVSS at 20% of VDD, and from there the equation gives the replica's BL time to within
+   0.01 ns of the block run (0.285 against 0.290 ns at tt, 0.589 against 0.591 ns at ss -40 C;
+   model bench, ``signoff sim``).
+
+Read error linearised in time
+   The first per-bit error took the spread of the bit-line time as the spread of the cell
+   current through a first-order expansion. Because the time goes as 1/I, the low-current tail
+   is longer than a Gaussian in time, and the expansion put the error far too low.
+   The error is now the Gaussian tail of the cell current below the current that reaches the
+   trip before the capture pulse.
+
+Cells settling in the wrong state in the DC sweeps
+   In the cell and column sweeps some cells' latches settled in the state opposite to the one
+   intended, so the read current came out for the wrong data. Each cell's Q and QB are now held
+   through 1 kOhm to ground and VDD, which carries no current in the intended state.
+
+Vmin below the covered supply
+   At ss 125 C the per-bit read error is 7e-12 at 0.70 V, the lowest supply that the periphery
+   runs reach (0.80 V, less 0.1 V of extrapolation), so the model bench prints 0.70 V as an
+   upper bound and says so. The cold corners cross 1e-6 inside that range, at 0.737 V (ss
+   -40 C) and 0.727 V (sf -40 C).
+
+The circuit fault that moves the model
+   A replica keeper typed 0.2u for 2u moved the read access at ss by 0.014 ns (3.812 against
+   3.798 ns), too little to fail a row. The replica BL's wire load doubles when its length is
+   counted as six array columns for three (tests/faults/replica_bl_length.patch, through
+   spice/gen_array.py): the read access at ss becomes 4.27 ns at -40 C and 4.18 ns at 125 C
+   (``signoff sim`` on a copy of 1350ace with the patch), so the read access row fails. The
+   model reads that capacitor from the netlist: with the load typed 148f for 48f in a trial,
+   the model's access at tt went from 2.24 to 2.73 ns and the transistor read from 2.28 to
+   2.74 ns.
+
 Open points
 -----------
 

@@ -102,9 +102,11 @@ built yet is listed in the pending list of the sign-off configuration.
        Ileak - Ikeeper) + t_margin + t_sense + t_latch, with the margin what the replica leaves
        the real BL.
      - ``model`` bench at every corner and at ss 125 C in CI (``model.access_error_pct``), and
-       tests/test_model.py with a known answer for each equation. Met at every corner in ``make
-       records`` (the model bench through ``signoff sim`` on the circuit of f3dfa34): the model
-       is 1.1% (fs) to 2.7% (ss 125 C) from the transistor read.
+       tests/test_model.py with a known answer for each equation. Met at every corner, CI of 1350ace:
+       the model is 1.83% (tt), 2.31% (ss), 2.68% (ss 125 C), 1.40% (sf), 1.08% (fs) and 1.56%
+       (ff) from the transistor read, which gives 3.80 ns at ss -40 C and 3.76 ns at 125 C. The
+       periphery is 1.84 of 3.71 ns at ss in the model, and the sense node trips at 0.46 V (ss)
+       to 0.85 V (ff), so the droop is 0.62 V at ss.
    * - R8
      - serious
      - Pattern runs, long sleep benches and faults on pattern rows overrun the CI time.
@@ -342,5 +344,6 @@ on alternating traffic (E4) and the read access margin (E6) are listed in the pe
        of eight slots before the model and flow.
      - The short slice of E2; the extraction stays as Magic writes it.
      - Per-run times of the CI run in the README. The CI run of f3259bc took 62 minutes on eight cores (the fs pattern run
-       61 minutes, 150 slice samples 101 minutes of CPU). Met against 90 minutes; the
-       specification's 30-minute aim is missed (pending).
+       61 minutes, 150 slice samples 101 minutes of CPU). With the model and flow benches the
+       CI run of 1350ace took 71 minutes (six model runs 56 minutes of CPU, the flow 1.1
+       minutes). Met against 90 minutes; the specification's 30-minute aim is missed (pending).

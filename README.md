@@ -53,8 +53,9 @@ stopped in either phase changes no data and no output.
 
 ## Timing
 
-Inputs are captured on the rising edge of CLK. The setup and hold below are from OpenSTA on the
-synthesised sequencer with the slow library (1.08 V, 125 C) and an ideal clock at the pin; the
+Inputs are captured on the rising edge of CLK. The setup, hold and release window below are the
+constraints of the sequencer's flow (flow/clads_seq.sdc), which the routed sequencer meets with
+the kit's slow and fast libraries, a propagated clock and a 5% derate (flow bench, Results); the
 benches change every input 1 ns before the edge that captures it.
 
 | parameter | value |
@@ -67,8 +68,8 @@ benches change every input 1 ns before the edge that captures it.
 
 SLEEP is sampled on falling edges. Sleep entry drops READY, engages the clamps and turns the
 header off. A release at least 0.3 ns before a falling edge turns the header on at once, and
-that falling edge raises READY and opens the next rising edge to reads and writes. VOK (VDDP
-at about 91% of VDD) releases the clamps and leads that edge by at least 1 ns, so the read and
+that falling edge raises READY and opens the next rising edge to reads and writes. VOK, the
+detector on VDDP, releases the clamps and leads that edge by at least 1 ns, so the read and
 the write refresh of the first edge both find the array's lines free. A release earlier in the
 cycle waits for the same falling edge, and a release inside the window is not allowed. Sleep
 entry clears the address and data registers, and Q holds.
@@ -81,26 +82,29 @@ periphery on its schematic and estimated wire loads for the periphery's long lin
 (clads_wires), through the macro pins with the synthesised sequencer in the run. The slice
 bench uses the schematic cells with the extracted line loads. The sign-off's table calls these
 rows "met on the schematic" because the periphery has no layout yet. Figures come from ngspice 45
-with the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run of f3259bc
-(`.ci/run`, empty HOME, exit 0 in 62 minutes: pytest 93 passed, clads SIGNOFF OPEN with 26 of
+with the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run of 1350ace
+(`.ci/run`, empty HOME, exit 0 in 71 minutes: pytest 141 passed, clads SIGNOFF OPEN with 30 of
 35 spec items passed and every failing item on the pending list, clads_array SIGNOFF PASS),
-unless a row names another run.
+unless a row names another run. Every figure that the CI run of f3259bc printed came out the
+same in this run, the circuit being the same.
 
 Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.32 V 125 C.
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not shown in CI: pattern 0 stops at 1,191.8 ns (the 53rd read) and pattern 1 at 711.7 ns with "timestep too small" (pending, design notes); pattern 0 read back 256 of 256 on fa4cc25 (`signoff sim`, KLU, and again with trtol = 3) | extracted, CI of f3259bc |
-| function at every corner, pattern 0 | 256 of 256 | 256 at fs; ss stops at 17.3 ns (power-up release), ff at 691.3 ns, sf at 692.2 ns (pending) | extracted, CI of f3259bc |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.32% at fs; not measured where the run stops | extracted, CI of f3259bc |
-| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.80 ns at ss -40 C, 3.76 ns at ss 125 C (stretch missed); 3.00 sf, 2.27 tt, 1.96 fs, 1.60 ff | extracted, CI of f3259bc |
-| write time, the addressed WL's rise in the write pulse to the flipped node within 10% of its rail, 4.5 ns high phase | at most 1.5 ns | 0.74 ns (ss), 0.57 (sf), 0.46 (tt), 0.42 (fs), 0.35 (ff) | extracted, CI of f3259bc |
-| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of f3259bc |
-| sleep release to first correct read data, released 0.3 ns before the falling edge | at most 10 ns | 9.58 ns (ss), 9.54 at ss 125 C; 8.80 sf, 8.10 tt, 7.81 fs, 7.46 ff | extracted, CI of f3259bc |
-| sleep current, whole macro, CLK running | at most 25 uA | 15.5 uA (ff); 8.5 fs, 4.8 tt, 4.4 sf, 4.3 ss | extracted, CI of f3259bc |
-| read energy, the all-0 row 15 read three times, sequencer included | at most 2 pJ | 2.35 pJ at tt (missed); 1.84 ss, 1.87 sf | extracted, CI of f3259bc |
-| model agreement, model Vmin, flow slack and routing | | not built | |
-| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 (2,400 release cases) | RTL, CI of f3259bc |
+| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not shown in CI: pattern 0 stops at 1,191.8 ns (the 53rd read) and pattern 1 at 711.7 ns with "timestep too small" (pending, design notes); pattern 0 read back 256 of 256 on fa4cc25 (`signoff sim`, KLU, and again with trtol = 3) | extracted, CI of 1350ace |
+| function at every corner, pattern 0 | 256 of 256 | 256 at fs; ss stops at 17.3 ns (power-up release), ff at 691.3 ns, sf at 692.2 ns (pending) | extracted, CI of 1350ace |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.32% at fs; not measured where the run stops | extracted, CI of 1350ace |
+| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.80 ns at ss -40 C, 3.76 ns at ss 125 C (stretch missed); 3.00 sf, 2.27 tt, 1.96 fs, 1.60 ff | extracted, CI of 1350ace |
+| write time, the addressed WL's rise in the write pulse to the flipped node within 10% of its rail, 4.5 ns high phase | at most 1.5 ns | 0.74 ns (ss), 0.57 (sf), 0.46 (tt), 0.42 (fs), 0.35 (ff) | extracted, CI of 1350ace |
+| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of 1350ace |
+| sleep release to first correct read data, released 0.3 ns before the falling edge | at most 10 ns | 9.58 ns (ss), 9.54 at ss 125 C; 8.80 sf, 8.10 tt, 7.81 fs, 7.46 ff | extracted, CI of 1350ace |
+| sleep current, whole macro, CLK running | at most 25 uA | 15.5 uA (ff); 8.5 fs, 4.8 tt, 4.4 sf, 4.3 ss | extracted, CI of 1350ace |
+| read energy, the all-0 row 15 read three times, sequencer included | at most 2 pJ | 2.35 pJ at tt (missed); 1.84 ss, 1.88 ss 125 C, 1.87 sf, 3.02 fs, 3.29 ff | extracted, CI of 1350ace |
+| model read access against the transistor read, each corner | at most 15% | 1.83% tt, 2.31% ss, 2.68% ss 125 C, 1.40% sf, 1.08% fs, 1.56% ff | model bench: model fitted to block runs, transistor read on the extracted array; CI of 1350ace |
+| lowest supply with a per-bit read error below 1e-6, ss 125 C (stretch) | at most 0.9 V | 0.70 V, the lowest supply the model covers (error 4e-70 at 1.08 V); the cold corners cross at 0.737 V (ss) and 0.727 V (sf) | model, CI of 1350ace |
+| sequencer after the stock OpenROAD flow: worst setup or hold slack at the slow and fast libraries with a 5% derate, violations after routing | at least 0, 0, 0 | 0.1225 ns (slow, setup), 0.1614 ns (fast, hold), 0 | routed sequencer (OpenROAD, OpenSTA on its RC extraction), CI of 1350ace |
+| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 (2,400 release cases) | RTL, CI of 1350ace |
 
 Every WL rises for the X refresh at the start of a write and falls when the refresh ends; the
 addressed WL rises again with WWLA or WWLB, and the write time is counted from that rise. With
@@ -114,18 +118,19 @@ The project's own rows:
 
 | row | bound | figure | source, run |
 |---|---|---|---|
-| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of f3259bc |
-| gap between refresh and write word lines | at least 0.1 ns | 0.26 ns worst (ff) | extracted, CI of f3259bc |
-| column half-select, writes of 1 and 0 back to back | at most 10% | 5.84% worst (ff), no wrong bit at any corner | extracted, CI of f3259bc |
-| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 5.57%, 0 (ff) | extracted, CI of f3259bc |
-| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, CI of f3259bc |
-| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 2.97 ns (ss) and 99.53% worst | extracted, CI of f3259bc |
-| storage cells lost, wrong reads after wake, excursion with a write on the first edge | 0, 0, 10% | 0, 0, 5.46% worst (ff) | extracted, CI of f3259bc |
-| slice, 30 fixed-seed samples at each corner: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; write time 0.69 ns (ss), 0.54 (sf), 0.43 (tt), 0.40 (fs), 0.34 (ff); replica margin 0.21 ns (ff), 0.24 (fs, sf), 0.25 (tt), 0.35 (ss) | schematic cells, extracted line loads; CI of f3259bc |
+| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of 1350ace |
+| write energy, two writes of the far word that flip all four bits, sequencer included | | 4.59 pJ a write at tt; 3.48 ss, 3.57 sf, 5.93 fs, 6.32 ff | extracted, CI of 1350ace |
+| gap between refresh and write word lines | at least 0.1 ns | 0.26 ns worst (ff) | extracted, CI of 1350ace |
+| column half-select, writes of 1 and 0 back to back | at most 10% | 5.84% worst (ff), no wrong bit at any corner | extracted, CI of 1350ace |
+| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 5.57%, 0 (ff) | extracted, CI of 1350ace |
+| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, CI of 1350ace |
+| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 2.97 ns (ss) and 99.53% worst | extracted, CI of 1350ace |
+| storage cells lost, wrong reads after wake, excursion with a write on the first edge | 0, 0, 10% | 0, 0, 5.46% worst (ff) | extracted, CI of 1350ace |
+| slice, 30 fixed-seed samples at each corner: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; write time 0.69 ns (ss), 0.54 (sf), 0.43 (tt), 0.40 (fs), 0.34 (ff); replica margin 0.21 ns (ff), 0.24 (fs, sf), 0.25 (tt), 0.35 (ss) | schematic cells, extracted line loads; CI of 1350ace |
 
 The drawn array (signoff/clads_array.toml): zero DRC errors, LVS match, and a far-cell write
 time of 0.22 ns (ff) to 0.49 ns (ss) against 1.5 ns on its extraction alone, timed from the WL's
-rise in its write pulse (CI of f3259bc, SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array
+rise in its write pulse (CI of 1350ace, SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array
 48.0 um by 78.4 um (4,320 um2 with its ring), and layout/rules.py finds every N+ area within
 2.9 um of a substrate tie. The extracted lines are at most: BL 15.6 fF, WL 18.9 fF, VVSS
 12.9 fF, WWLA 21.8 fF, WWLB 19.6 fF.
@@ -136,16 +141,25 @@ flips and a 4.65% excursion in 140 minutes; tt pattern 1 stopped at 741.7 ns (th
 after 99 minutes, and ss pattern 0 at 17.3 ns, where KLU stops too. The target exits 1 on those
 stops.
 
+The model's records (`make records`, outside CI) give access against supply from 0.8 to
+1.32 V at the five corners and at ss 27 C, ss 125 C, tt -40 C and tt 125 C, the per-bit read
+error against supply at ss 125 C and the access against time since wake (doc/model_*.csv and
+the plots in the datasheet). On 1350ace the target took 33 minutes on four cores and wrote the
+committed tables and plots again byte for byte. The access at 0.8 V reaches 13.4 ns at ss
+-40 C, and at ss 125 C the read error stays below 1e-6 down to 0.70 V, the lowest supply the
+block runs cover.
+
 The crossings of the supply, temperature and process ranges (`make crossings`, outside CI) are
 recorded in doc/crossings.rst. The last run, on 472a37f, ended with SIGNOFF PASS (wake on the
 extracted array, cell and slice on the schematic).
 
-Run times (CI of f3259bc, eight runs sharing the machine and one Sparse run beside them): the
-pattern runs took 39 to 40 minutes to their stops at ff, sf and tt pattern 1, 59 minutes to
-the tt pattern 0 stop and 61 minutes at fs, which finished; ss stopped after 2 minutes. A read
-run took 4 to 7 minutes, a write run 5 to 7, a column or retention run 4 to 6, a wake run about
-2, a slice sample 0.5 to 0.8 (150 samples, 101 minutes of CPU), and the array's sign-off about
-10. The whole CI run took 62 minutes against a 30-minute aim.
+Run times (CI of 1350ace, eight runs sharing the machine, with a `make records` run at a lower
+priority beside them for most of it): the pattern runs took 38 to 39 minutes to their stops at
+ff, sf and tt pattern 1, 59 minutes to the tt pattern 0 stop and 62 minutes at fs, which
+finished; ss stopped after 2 minutes. A model bench run took 8 to 11 minutes, a read run 4 to 6,
+a write run 5 to 7, a column or retention run 4 to 5, a wake run about 2, a slice sample 0.5 to
+0.8 (150 samples, 97 minutes of CPU), the flow 1.1 minutes, the planted faults 4 minutes, and
+the array's sign-off about 10. The whole CI run took 71 minutes against a 30-minute aim.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
