@@ -161,6 +161,17 @@ a write run 5 to 7, a column or retention run 4 to 5, a wake run about 2, a slic
 0.8 (150 samples, 97 minutes of CPU), the flow 1.1 minutes, the planted faults 4 minutes, and
 the array's sign-off about 10. The whole CI run took 71 minutes against a 30-minute aim.
 
+`signoff run --release` on 1350ace, both configurations side by side on a clean clone, with a
+`make records` run beside them for the first half hour:
+
+| configuration | last line | time |
+|---|---|---|
+| signoff/clads_array.toml | `SIGNOFF PASS clads_array: 6 passed; not applicable: lef, rebuilt, goals` | 12 minutes |
+| signoff/clads.toml | `SIGNOFF FAIL clads (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | 69 minutes |
+
+The release run of the macro failed on the five spec items that the pending list holds open
+(the four pattern rows and read energy), with 30 of 35 passed and the same figures as the CI run.
+
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Use
