@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test build seq gds plot pytest signoff pattern pattern-sparse decks logic flow pending crossings waveforms records
+.PHONY: test build seq gds plot pytest signoff pattern pattern-sparse decks logic flow pending crossings waveforms records energy-split
 
 test: build pytest signoff
 
@@ -60,6 +60,11 @@ decks:
 
 pending:
 	@cat signoff/pending
+
+# The read energy of each block at tt, on the read bench's traffic with a zero-volt source in each
+# block's supply taps, outside CI (about eight minutes on one core).
+energy-split: seq gds
+	signoff sim split/clads_energy_split.toml read_split --corner tt --out build/energy_split
 
 # The crossings of the supply, temperature and process ranges, outside CI (about an hour on two cores).
 crossings: seq gds

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-REPLICA_STACKS = 2
-REPLICA_COLUMNS = 3  # the replica BL is three array columns long
+REPLICA_STACKS = 1
+REPLICA_COLUMNS = 1.5  # the replica BL is one and a half array columns long
 BER_TARGET = 1e-6
 MIN_POINTS = 3
 

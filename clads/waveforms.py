@@ -28,14 +28,14 @@ PLOTS = [
         "out": "read_ss",
         "title": "Read at ss, 1.08 V, -40 C, read bench on the extracted array "
                  "(clads/waveforms.py)\n"
-                 "word 47 (1111) after word 63 (0000), then word 63, all four Q alike",
-        "window_ns": (55.0, 90.0),
+                 "word 47 (1111) after word 0 (0000), then word 63 (0000), all four Q alike",
+        "window_ns": (75.0, 110.0),
         "panels": [
             [("CLK", "v(clk)")],
             [("WL15", "v(xmacro.xcore.wl15)"), ("VVSS15", "v(xmacro.xcore.vvss15)")],
             [("BL15", "v(xmacro.xcore.bl15)"), ("SN3", "v(xmacro.xcore.sn3)"),
              ("replica BL", "v(xmacro.xcore.replica_bl)")],
-            [("CAPTURE", "v(xmacro.xcore.capture)")],
+            [("CAPTURE_N", "v(xmacro.xcore.capture_n)")],
             [("Q0", "v(q0)"), ("Q1", "v(q1)"), ("Q2", "v(q2)"), ("Q3", "v(q3)")],
             [("I(VDD)", "i(vdd)")],
         ],

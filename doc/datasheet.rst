@@ -149,8 +149,11 @@ Read
    that tracks the row decode, its VVSS falls, and a cell holding 0 discharges its BL through the
    read stack. The sense node behind the 4:1 mux trips a skewed inverter. The replica path, a
    copy of the whole read path made slower than a cell at -3 sigma, ends the word line and clocks
-   the output latch once, so Q changes at most once per read and only to the read data. Precharge
-   runs in the clock-low phase.
+   the output latch once, so Q changes at most once per read and only to the read data. Only the
+   four BLs of the selected column group are precharged, with the sense nodes, in a window that
+   opens with the row enable and closes as the read row's VVSS falls; the other twelve BLs stay
+   where the last read left them. The latch node is the Q pin itself, held between reads by a
+   clocked feedback inverter.
 
 Write
    A write starts in its own high phase. Every WL rises for the refresh while the BLs stay

@@ -405,6 +405,162 @@ The circuit fault that moves the model
    the model's access at tt went from 2.24 to 2.73 ns and the transistor read from 2.28 to
    2.74 ns.
 
+Read access and read energy
+---------------------------
+
+Read access margin at the slow corner
+   The read access at ss was 3.83 ns at -40 C (4% margin to the 4.0 ns limit), about 1.5 ns of
+   it from the CLK pin to the word line, and wake rides on the same path. The changes below were
+   made one at a time and each timed with the read bench at ss -40 C on the extracted array
+   (``signoff sim``, the bench's reads alternating between words 0 and 63, so the first figure
+   is 3.81 ns rather than the 3.80 ns of the CI run of 1350ace):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - read access at ss -40 C, ns
+        - gain, ns
+      * - as landed
+        - 3.810
+        -
+      * - row address registers with both outputs (``sg13g2_dfrbp_1``), the core's address
+          inverters removed, and the same two inverters out of the enable tracking
+        - 3.679
+        - 0.131
+      * - the capture pulse sent as CAPTURE_N and the latch clock made by one NOR with RD_EN
+        - 3.628
+        - 0.051
+      * - the latch's clock devices at the latch node and a stronger EN_N
+        - 3.561
+        - 0.067
+      * - the Q pin as the latch node, held by a clocked feedback inverter
+        - 3.452
+        - 0.109
+      * - smaller latch devices (energy) and the VVSS pull-up on its own gate
+        - 3.488
+        - -0.036
+      * - half-size replica decode, replica row and tracking copy (energy), with the narrow
+          stacks widened
+        - 3.397
+        - 0.091
+      * - precharge of the selected column group only, with the predecoders two stages later
+          (energy)
+        - 3.639
+        - -0.242
+      * - one replica stack, smaller PRE_B and RD_EN buffers, fall-clock gating and smaller
+          group precharge gates (energy)
+        - 3.661
+        - -0.022
+
+   The address registers stay behind the access clock gate. The tracking and the address path
+   lost the same two inverters, because rows 11 and 15 share LOW3 and a shorter tracking alone
+   lets the previous row's word line start. On the read of row 15 after row 11 at ss, LOW3 still
+   rises 0.31 ns after HIGH2 has fallen, as before. Every stage taken out between the replica
+   event and the latch clock also comes out of the replica margin, so the margin was rechecked
+   with the slice (10 samples) after each step: after the half-size replica it was 0.14 ns (ff),
+   0.22 ns (sf) and 0.33 ns (ss) at mean - 3 sigma, against 0.21, 0.24 and 0.35 ns before, and
+   the group precharge, whose window overlaps the start of the read current, brought it back to
+   0.22 ns at ff. The changes for read energy gave back 0.26 ns, so the read access at ss is
+   3.66 ns against the 3.5 ns aimed at; without the group precharge it would be 3.40 ns at
+   0.34 pJ more a read. The project's read_access_budget row holds it at 3.7 ns, keeping 0.3 ns of
+   the specification's 4.0 ns for the drawn periphery's lines.
+
+Planted replica fault no longer failing the access row
+   With 0.4 ns more margin the replica BL at twice its load read in 3.88 ns at ss -40 C, inside
+   the 4.0 ns row, so the planted fault would no longer be caught there. It now fails the
+   project's read_access_budget row (3.7 ns), and with one replica stack the slip doubles 24 fF
+   to 48 fF.
+
+Read energy on alternating words
+   The read bench now reads words 0 and 63 in turn, both rows all 0, so every read discharges
+   all sixteen BLs and every address bit toggles, and takes the energy over four such reads.
+   On the circuit as landed this gave 2.567 pJ a read at tt against 2.35 pJ on one repeated
+   word. ``make energy-split`` runs the same traffic with a zero-volt source in each block's VDD
+   and VDDP taps (tb/read_split.sp, typed out by tb/gen_decks.py from the macro and core
+   netlists); the header and its decoupling stay in the power block, whose share is its VDD tap
+   less the VDDP that the other blocks drew through it, so the parts add up to the total by
+   construction. A finer run tapped each sub-part and each sequencer cell apart, and every node
+   that moves in a read was counted from the netlists (gates at 1.33 fF/um NMOS and 1.24 fF/um
+   PMOS, junctions at 0.55 to 0.90 fF/um, from single-device ngspice runs at tt, plus the wire
+   estimates and the extracted array lines), with and without the Miller charge of a switching
+   gate:
+
+   .. list-table:: Read energy at tt, pJ a read, extracted array
+      :header-rows: 1
+
+      * - block
+        - as landed, measured
+        - switched capacitance counted (with Miller)
+        - after the cuts, measured
+      * - sequencer
+        - 0.603
+        - 0.448 (0.593)
+        - 0.556
+      * - rows
+        - 0.555
+        - 0.437 (0.553)
+        - 0.489
+      * - columns
+        - 0.758
+        - 0.809 (0.846), with the sense
+        - 0.250
+      * - sense
+        - 0.191
+        - 0.093 (0.117)
+        - 0.207
+      * - timing
+        - 0.459
+        - 0.371 (0.439)
+        - 0.496
+      * - power and array
+        - 0.001
+        - 0
+        - -0.002
+      * - total
+        - 2.567
+        - 2.16 (2.55)
+        - 1.996
+
+   With the Miller charge the count meets the measurement within 0.02 pJ in every block, so
+   crowbar current and slow edges are small. The largest excesses are the refill of the read
+   stacks' inner nodes through MN6 when VVSS returns (0.044 pJ, not crowbar), the replica VVSS
+   refilling the replica BL through its stack after STOP (0.032 pJ), and short-circuit current
+   in the WL drivers (0.018 pJ). The sixteen BLs at full swing are 0.62 pJ, and twelve of them
+   belong to column groups that are not read. The sequencer's 0.60 pJ is the internal charge of
+   its kit cells: 0.27 pJ in the six address flops, 0.21 pJ in the five clock gates and three
+   buffers.
+
+   Cuts, each measured with the split deck at tt:
+
+   - The replica decode, replica row and enable tracking copy at half size, devices and line
+     loads together, with the narrow NMOS stacks widened so the replica keeps its timing at ss:
+     0.096 pJ. The refresh check's row NAND takes WR_EN's buffer in place of a tied input, so it
+     stays still in reads: 0.029 pJ.
+   - A break-before-make VVSS pull-up (its own gate, off before the slow pull-down gate rises):
+     no saving, 0.007 pJ in the rows against 0.009 pJ more in the timing block, since the VVSS
+     excess is the read stacks' refill. It was kept for 40 ps of access at tt.
+   - Precharge of the selected column group only. A read precharges its group's four BLs and
+     the sense nodes in a window from EN_D until a copy of the replica row select falls, and
+     the LOW predecoders and the replica decode take EN_D two stages later so that the window
+     can lift a BL from 0 V; the unselected groups' BLs stay discharged. The refresh still
+     precharges every group. A first form without the two stages saved 0.47 pJ but left the BL
+     at 0.69 V when VVSS fell at ff, so a stored 1 read as 0 in every slice sample: the skewed
+     inverter trips near VDD - |Vtp|. With the two stages the BL is at 1.08 V (ss) to 1.30 V (ff)
+     when VVSS falls, and the cut saves 0.34 pJ for 0.18 ns of read access at ss.
+   - One replica stack on half the replica BL load (one and a half array columns): 0.052 pJ.
+     The replica margin at ff stayed at 0.23 ns (slice, 10 samples).
+   - PRE_B and RD_EN from sg13g2_buf_1 in place of sg13g2_buf_2: 0.011 pJ.
+   - The sleep registers' falling-edge clock gate opens only for an edge that can change them
+     (in sleep until SLP is set, awake until the macro is open), so an open macro clocks
+     neither: 0.068 pJ, with the logic bench's release sweep unchanged.
+   - The group precharge gates at two thirds of their first size, which lightens the
+     PRECHARGE line: 0.034 pJ, with the BL still at VDD when VVSS falls at ff.
+
+   The macro now takes 1.996 pJ a read at tt on this traffic (``make energy-split``, and the
+   read bench at tt), 4 fJ inside the limit. The Q pin as the latch node, taken for read access,
+   costs about 0.05 pJ in the latch clock, and the group precharge 0.18 ns of read access at ss.
+
 Open points
 -----------
 

@@ -264,8 +264,8 @@ Fourth round
 The self-timed macro at its pins, with its array drawn and extracted, was read by one reviewer
 as a designer would, with short runs of the write, wake, slice and read benches and reruns of
 the pattern deck, and the revised plan was read by a second reviewer. The rows below are the
-findings that changed the write timing, the wake, READY, the slice and the run time. Read energy
-on alternating traffic (E4) and the read access margin (E6) are listed in the pending list.
+findings that changed the write timing, the wake, READY, the slice, the read energy, the read
+access and the run time.
 
 .. list-table::
    :header-rows: 1
@@ -311,6 +311,23 @@ on alternating traffic (E4) and the read access margin (E6) are listed in the pe
        the read edge. A release up to 9.5 ns earlier waits for the same falling edge, so wake
        from the earliest legal release is about 19.1 ns at ss (the same run plus 9.5 ns). The
        write bench at ss: 0.74 ns write time and no sequence error with the 4.5 ns high phase.
+   * - E4
+     - serious
+     - The read bench read word 63 three times, so the address lines and predecoders never
+       toggled, and the 2.36 pJ measured at tt stood about 0.7 pJ above a count of switched
+       capacitance, with a third of it unexplained.
+     - Reads alternating between words 0 and 63 with both rows all 0; a split with a zero-volt
+       source in each block's supply taps and a count of switched capacitance per block; cuts
+       where the split shows them: half-size replica decode, replica row and tracking copy, a
+       still refresh check in reads, one replica stack, smaller control buffers, a gated
+       sleep-register clock and, the largest, precharge of the selected column group only.
+       The VVSS pull-up got its own gate, which saved nothing (design notes).
+     - ``read.energy_pj`` at tt on the alternating traffic; ``make energy-split`` and the split
+       and count tables in the design notes. On the circuit as landed the traffic gave
+       2.567 pJ, and the count with the Miller charge meets the split within 0.02 pJ in every
+       block, so crowbar is small; the twelve unread BLs took 0.39 pJ. After the cuts
+       1.996 pJ at tt (``signoff sim`` of the read bench and of the split, extracted array):
+       met, by 4 fJ.
    * - E5
      - critical
      - With KLU the pattern runs on the extracted array stop with "timestep too small" in the
@@ -326,6 +343,20 @@ on alternating traffic (E4) and the read access margin (E6) are listed in the pe
        f3259bc fs reads back 256 of 256 (5.32%), ss stops at 17.3 ns, ff and sf in the third
        read, tt pattern 1 in the fifth and pattern 0 in the 53rd. fa4cc25 read back 256 of 256
        at tt with KLU and with trtol = 3.
+   * - E6
+     - serious
+     - Read access 3.83 ns at ss -40 C and 3.74 ns at 125 C against 4.0 ns, about 1.5 ns of it
+       from the CLK pin to the word line.
+     - The row address registers give RA and RA_N, so the core's address inverters and the same
+       two stages of the enable tracking go; the capture pulse leaves the timing block as
+       CAPTURE_N and one NOR with RD_EN opens the latch; the Q pin is the latch node. The
+       address registers stay behind their clock gate.
+     - ``read`` at ss at both temperatures from the CLK pin, and the slice's replica margin.
+       The three changes took the access at ss -40 C from 3.81 to 3.45 ns; the energy cuts of
+       E4 gave 0.21 ns back, mostly the two stages that let the column precharge window lift a
+       BL, so 3.66 ns (``signoff sim``, extracted array), held by the project's 3.7 ns budget
+       row. The 3.5 ns aim is missed by 0.16 ns, traded for 0.34 pJ a read; the 3.0 ns stretch
+       row stays missed.
    * - E7
      - serious
      - READY followed the release by one more falling edge, so a host that waits for it read on

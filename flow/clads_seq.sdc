@@ -40,7 +40,7 @@ set_load 0.0137 [get_ports READY]
 # so each transition is held to its own edge. SLP is set on a falling edge, and its clear
 # follows the SLEEP pin through the register's reset, which is not timed.
 set budget 2.0
-set registered [get_ports {RA[*] CA[*] WD[*]}]
+set registered [get_ports {RA[*] RA_N[*] CA[*] WD[*]}]
 set gated [get_ports {WL_EN WR_EN RD_EN PRE_B}]
 
 set_output_delay -clock clk -max [expr {$period - $budget}] $registered
@@ -54,11 +54,13 @@ set_output_delay -clock clk -clock_fall -fall -min 0.0 -add_delay $gated
 set_output_delay -clock clk -clock_fall -max [expr {$period - $budget}] [get_ports SLP]
 set_output_delay -clock clk -clock_fall -min 0.0 [get_ports SLP]
 
-# Each load is the gate width that the port drives in the core (an inverter input in every
-# block, 0.8 to 3.7 um) at 1.54 fF/um, the input capacitance of sg13g2_inv_1 over its gate
-# width, plus 10 fF of wire. The periphery is not drawn yet, and 10 fF is what the wire
-# estimate gives each timing block output that runs to the rows, columns and sense.
-set_load 0.0114 [get_ports {RA[*] WL_EN WR_EN SLP}]
+# Each load is the gate width that the port drives in the core (an inverter input in most
+# blocks, 0.8 to 3.7 um, and two predecoder NAND inputs, up to 3.6 um, on RA and RA_N) at
+# 1.54 fF/um, the input capacitance of sg13g2_inv_1 over its gate width, plus 10 fF of wire.
+# The periphery is not drawn yet, and 10 fF is what the wire estimate gives each timing block
+# output that runs to the rows, columns and sense.
+set_load 0.0156 [get_ports {RA[*] RA_N[*]}]
+set_load 0.0114 [get_ports {WL_EN WR_EN SLP}]
 set_load 0.0112 [get_ports {CA[*]}]
 set_load 0.0135 [get_ports {WD[*]}]
 set_load 0.0126 [get_ports RD_EN]

@@ -8,6 +8,7 @@ module clads_seq (
   input  logic       WEN,
   input  logic       SLEEP,
   output logic [3:0] RA,
+  output logic [3:0] RA_N,
   output logic [1:0] CA,
   output logic [3:0] WD,
   output logic       PRE_B,
@@ -19,9 +20,10 @@ module clads_seq (
 );
 
   logic clk_n;
-  logic fall_clk;      // rises at each falling CLK edge while awake
+  logic fall_clk;      // rises at each falling CLK edge that fall_en lets through
   logic rise_clk;      // CLK while open to accesses, low in sleep
   logic awake;         // low in sleep, high again as soon as SLEEP falls
+  logic fall_en;       // the next falling edge can change SLP or open_q
   logic open_q;        // the next rising edge may carry an access
   logic read_en, write_en, access_en;
   logic access_clk, write_clk, read_clk;
@@ -29,13 +31,16 @@ module clads_seq (
   // REGISTER CLOCKS
   // Only these two gates see CLK in sleep. The falling-edge gate latches while CLK is high, so a
   // release up to a setup time before a falling edge clocks the sleep registers on that edge.
-  // awake takes SLEEP itself as well as SLP, to keep the slow clear of SLP out of that setup.
+  // It opens only for an edge that can change them: in sleep until SLP is set, awake until
+  // open_q is set, so an open macro's sleep registers see no clock. SLEEP itself selects, to
+  // keep the slow clear of SLP out of that setup.
   // The access gates hang from rise_clk, which is low in sleep, so their latches stay open and
   // hold no stale enable from power-up.
   assign awake = ~(SLP & SLEEP);
+  assign fall_en = SLEEP ? ~SLP : ~open_q;
 
   sg13g2_inv_1  u_clock_inv (.Y(clk_n), .A(CLK));
-  sg13g2_lgcp_1 u_fall_gate (.GCLK(fall_clk), .CLK(clk_n), .GATE(awake));
+  sg13g2_lgcp_1 u_fall_gate (.GCLK(fall_clk), .CLK(clk_n), .GATE(fall_en));
   sg13g2_lgcp_1 u_rise_gate (.GCLK(rise_clk), .CLK(CLK), .GATE(open_q));
 
   // SLEEP AND READY
@@ -72,20 +77,31 @@ module clads_seq (
 
   sg13g2_buf_2 u_wl_buf (.X(WL_EN), .A(access_clk));
   sg13g2_buf_2 u_wr_buf (.X(WR_EN), .A(write_clk));
-  sg13g2_buf_2 u_rd_buf (.X(RD_EN), .A(read_clk));
-  sg13g2_buf_2 u_pre_buf (.X(PRE_B), .A(rise_clk));
+  sg13g2_buf_1 u_rd_buf (.X(RD_EN), .A(read_clk));
+  sg13g2_buf_1 u_pre_buf (.X(PRE_B), .A(rise_clk));
   sg13g2_buf_2 u_ready_buf (.X(READY), .A(open_q));
 
   // ADDRESS AND DATA REGISTERS
   // Cleared in sleep so that no core input is left unknown after the power-up reset.
-  always_ff @(posedge access_clk or posedge SLP)
-    if (SLP)
-      {RA, CA} <= '0;
-    else
-      {RA, CA} <= A;
+  // The row address registers are kit flops with both outputs, so the core's predecoders
+  // take RA and RA_N with no inverter of their own.
+  logic slp_n;
 
-  always_ff @(posedge write_clk or posedge SLP)
-    if (SLP)
+  sg13g2_inv_1 u_reset_inv (.Y(slp_n), .A(SLP));
+
+  for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : row_address
+    sg13g2_dfrbp_1 u_register (.Q(RA[bit_index]), .Q_N(RA_N[bit_index]), .CLK(access_clk),
+                               .D(A[bit_index + 2]), .RESET_B(slp_n));
+  end
+
+  always_ff @(posedge access_clk or negedge slp_n)
+    if (!slp_n)
+      CA <= '0;
+    else
+      CA <= A[1:0];
+
+  always_ff @(posedge write_clk or negedge slp_n)
+    if (!slp_n)
       WD <= '0;
     else
       WD <= D;

@@ -15,28 +15,35 @@ XNB1 WWLB WSEL_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XNB2 WWLB WD_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * BIT LINE
-XPRE BL PCH VDD VDD sg13_lv_pmos w=1u l=0.13u      ; 16 MN5 drains + 12 fF back to VDD in under 1 ns
+XPRE BL PCH VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; 16 MN5 drains + 12 fF from 0 V inside the read's precharge window
 XPD BL PDN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; holds BL near 0 against the written cell
 XMUX BL SEL SN VSS sg13_lv_nmos w=1u l=0.13u       ; small next to BL, four of them load SN
 .ends
 
-.subckt clads_column_group WRITE SEL PRECHARGE WSEL_N PDN PCH VDDP VSS
+.subckt clads_column_group WRITE SEL PRECHARGE REF WSEL_N PDN PCH VDDP VSS
 
-* The precharge gate of a column group is held off while its write pull-down is still on,
-* so BL precharge never fights an open write path at the end of a write.
 XPWA WSEL_N WRITE VDDP VDDP sg13_lv_pmos w=4u l=0.13u ng=2 ; 8 NOR inputs + pull-down and precharge gates
 XPWB WSEL_N SEL VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XNWA WSEL_N WRITE nw VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XNWB nw SEL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XPWD PDN WSEL_N VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 pull-down gates
 XNWD PDN WSEL_N VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPHA PCH PRECHARGE VDDP VDDP sg13_lv_pmos w=1u l=0.13u ; 4 precharge gates
-XPHB PCH WSEL_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNHA PCH PRECHARGE nh VSS sg13_lv_nmos w=1u l=0.13u
-XNHB nh WSEL_N VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* BL PRECHARGE
+* A read precharges only the selected group, inside the window, and the refresh every group.
+* The write select holds the precharge off while the group's pull-down is on, so the BL
+* precharge never fights an open write path.
+XPHA PCH WSEL_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XPHB PCH REF ph VDDP sg13_lv_pmos w=4u l=0.13u ng=2       ; series pair ends the window as VVSS falls
+XPHC ph PRECHARGE VDDP VDDP sg13_lv_pmos w=4u l=0.13u ng=2
+XPHD ph SEL VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XNHA PCH PRECHARGE nh VSS sg13_lv_nmos w=2u l=0.13u ng=2   ; 4 precharge gates, three in series
+XNHB nh SEL ns VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XNHC PCH REF ns VSS sg13_lv_nmos w=1u l=0.13u
+XNHD ns WSEL_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 .ends
 
-.subckt clads_columns CA0 CA1 WD0 WD1 WD2 WD3 WRITE REF PRE_B
+.subckt clads_columns CA0 CA1 WD0 WD1 WD2 WD3 WRITE REF
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + WWLA0 WWLA1 WWLA2 WWLA3 WWLA4 WWLA5 WWLA6 WWLA7 WWLA8 WWLA9 WWLA10 WWLA11 WWLA12 WWLA13 WWLA14 WWLA15
 + WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14 WWLB15
@@ -78,48 +85,40 @@ XNWA wr_n WRITE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPWB WR_INT wr_n VDDP VDDP sg13_lv_pmos w=3u l=0.13u ng=2 ; 4 group NAND inputs, fast fall ends the write
 XNWB WR_INT wr_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 
-* Precharge in the clock-low phase and all through the refresh.
-XPRA ref_n REF VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-XNRA ref_n REF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPPA PRECHARGE PRE_B VDDP VDDP sg13_lv_pmos w=1u l=0.13u ; 4 NAND inputs
-XPPB PRECHARGE ref_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNPA PRECHARGE PRE_B np VSS sg13_lv_nmos w=1u l=0.13u
-XNPB np ref_n VSS VSS sg13_lv_nmos w=1u l=0.13u
-
 * COLUMN SELECT
 XPS0A sel0_n ca1_n VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 XPS0B sel0_n ca0_n VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 XNS0A sel0_n ca1_n ns0 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNS0B ns0 ca0_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPS0C SEL0 sel0_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u ; 4 mux gates + 1 NAND input
-XNS0C SEL0 sel0_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPS0C SEL0 sel0_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2 ; 4 mux gates + 3 group gate inputs
+XNS0C SEL0 sel0_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPS1A sel1_n ca1_n VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 XPS1B sel1_n ca0_buf VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 XNS1A sel1_n ca1_n ns1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNS1B ns1 ca0_buf VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPS1C SEL1 sel1_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNS1C SEL1 sel1_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPS1C SEL1 sel1_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2
+XNS1C SEL1 sel1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPS2A sel2_n ca1_buf VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 XPS2B sel2_n ca0_n VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 XNS2A sel2_n ca1_buf ns2 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNS2B ns2 ca0_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPS2C SEL2 sel2_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNS2C SEL2 sel2_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPS2C SEL2 sel2_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2
+XNS2C SEL2 sel2_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 XPS3A sel3_n ca1_buf VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 XPS3B sel3_n ca0_buf VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 XNS3A sel3_n ca1_buf ns3 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNS3B ns3 ca0_buf VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPS3C SEL3 sel3_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNS3C SEL3 sel3_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPS3C SEL3 sel3_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2
+XNS3C SEL3 sel3_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * GROUP DRIVERS
-Xgroup0 WR_INT SEL0 PRECHARGE WSEL0_N PDN0 PCH0 VDDP VSS clads_column_group
-Xgroup1 WR_INT SEL1 PRECHARGE WSEL1_N PDN1 PCH1 VDDP VSS clads_column_group
-Xgroup2 WR_INT SEL2 PRECHARGE WSEL2_N PDN2 PCH2 VDDP VSS clads_column_group
-Xgroup3 WR_INT SEL3 PRECHARGE WSEL3_N PDN3 PCH3 VDDP VSS clads_column_group
+Xgroup0 WR_INT SEL0 PRECHARGE REF WSEL0_N PDN0 PCH0 VDDP VSS clads_column_group
+Xgroup1 WR_INT SEL1 PRECHARGE REF WSEL1_N PDN1 PCH1 VDDP VSS clads_column_group
+Xgroup2 WR_INT SEL2 PRECHARGE REF WSEL2_N PDN2 PCH2 VDDP VSS clads_column_group
+Xgroup3 WR_INT SEL3 PRECHARGE REF WSEL3_N PDN3 PCH3 VDDP VSS clads_column_group
 
 * COLUMNS (p = 4b + c)
 XCOL0 WSEL0_N PDN0 SEL0 PCH0 wd0_buf wd0_n BL0 WWLA0 WWLB0 SN0 VDD VDDP VSS clads_column_slice

@@ -16,38 +16,28 @@ XNW2 stack3 sel_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
 
 * VVSS DRIVER
 * VVSS follows the row select only outside the refresh, so the addressed row, whose select
-* settles during the refresh, keeps its VVSS at VDD until the refresh ends.
+* settles during the refresh, keeps its VVSS at VDD until the refresh ends. The pull-up and
+* the pull-down have gates of their own, so the pull-up is off before the slow pull-down
+* gate rises and the pull-down is off before the pull-up returns.
 XPV1 sel sel_n pv VDDP sg13_lv_pmos w=1.2u l=0.13u     ; series pair as slow as the former 0.6 um, less kick into QB
 XPV3 pv REF VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 XNV1 sel sel_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XNV3 sel REF VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPV2 VVSS sel VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2    ; on VDD, so VVSS goes high when VDDP collapses
+XPP1 sel_p sel_n pp VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPP3 pp REF VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNP1 sel_p sel_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; falls after sel
+XNP3 sel_p REF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPV2 VVSS sel_p VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; on VDD, so VVSS goes high when VDDP collapses
 XNV2 VVSS sel VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12  ; 16 read currents (up to 2.2 mA at ff) at about 50 mV
 .ends
 
-.subckt clads_rows RA0 RA1 RA2 RA3 WL_EN STOP REF
+.subckt clads_rows RA0 RA1 RA2 RA3 RA_N0 RA_N1 RA_N2 RA_N3 WL_EN STOP REF
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VVSS0 VVSS1 VVSS2 VVSS3 VVSS4 VVSS5 VVSS6 VVSS7 VVSS8 VVSS9 VVSS10 VVSS11 VVSS12 VVSS13 VVSS14 VVSS15
 + EN_D WGO LOW0 LOW1 LOW2 LOW3 HIGH0 HIGH1 HIGH2 HIGH3 REF_N HOLD VDD VDDP VSS
 
 * INPUT BUFFERS
-XPA0A addr0_n RA0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNA0A addr0_n RA0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPA0B addr0 addr0_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u ; 2 predecode NAND inputs
-XNA0B addr0 addr0_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPA1A addr1_n RA1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNA1A addr1_n RA1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPA1B addr1 addr1_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNA1B addr1 addr1_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPA2A addr2_n RA2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNA2A addr2_n RA2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPA2B addr2 addr2_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNA2B addr2 addr2_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPA3A addr3_n RA3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNA3A addr3_n RA3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPA3B addr3 addr3_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNA3B addr3 addr3_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
+* The address comes as RA and RA_N straight from the sequencer's registers.
 XPEA en_n WL_EN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNEA en_n WL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPEB en en_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
@@ -77,110 +67,111 @@ XNHC HOLD hold_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 * WGO holds every LOW line down in a write until the write pulse starts, so the word lines
 * fall when the refresh ends and the addressed one rises again with WWLA or WWLB. It is high
 * all through a read. The fourth stack device is widened so that a read loses little.
-XPL0A low0_n addr1_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL0B low0_n addr0_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL0E low0_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL0A low0_n RA_N1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL0B low0_n RA_N0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL0E low0_n en_late VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL0W low0_n WGO VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL0E low0_n EN_D low0_t VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL0E low0_n en_late low0_t VSS sg13_lv_nmos w=1.2u l=0.13u
 XNL0W low0_t WGO low0_w VSS sg13_lv_nmos w=1.2u l=0.13u
-XNL0A low0_w addr1_n low0_s VSS sg13_lv_nmos w=1.2u l=0.13u
-XNL0B low0_s addr0_n VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL0A low0_w RA_N1 low0_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL0B low0_s RA_N0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPL0C LOW0 low0_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 row NAND inputs + 16-row wire
 XNL0C LOW0 low0_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-XPL1A low1_n addr1_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL1B low1_n addr0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL1E low1_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL1A low1_n RA_N1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL1B low1_n RA0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL1E low1_n en_late VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL1W low1_n WGO VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL1E low1_n EN_D low1_t VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL1E low1_n en_late low1_t VSS sg13_lv_nmos w=1.2u l=0.13u
 XNL1W low1_t WGO low1_w VSS sg13_lv_nmos w=1.2u l=0.13u
-XNL1A low1_w addr1_n low1_s VSS sg13_lv_nmos w=1.2u l=0.13u
-XNL1B low1_s addr0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL1A low1_w RA_N1 low1_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL1B low1_s RA0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPL1C LOW1 low1_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNL1C LOW1 low1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-XPL2A low2_n addr1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL2B low2_n addr0_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL2E low2_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL2A low2_n RA1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL2B low2_n RA_N0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL2E low2_n en_late VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL2W low2_n WGO VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL2E low2_n EN_D low2_t VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL2E low2_n en_late low2_t VSS sg13_lv_nmos w=1.2u l=0.13u
 XNL2W low2_t WGO low2_w VSS sg13_lv_nmos w=1.2u l=0.13u
-XNL2A low2_w addr1 low2_s VSS sg13_lv_nmos w=1.2u l=0.13u
-XNL2B low2_s addr0_n VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL2A low2_w RA1 low2_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL2B low2_s RA_N0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPL2C LOW2 low2_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNL2C LOW2 low2_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-XPL3A low3_n addr1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL3B low3_n addr0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPL3E low3_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL3A low3_n RA1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL3B low3_n RA0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPL3E low3_n en_late VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPL3W low3_n WGO VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNL3E low3_n EN_D low3_t VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL3E low3_n en_late low3_t VSS sg13_lv_nmos w=1.2u l=0.13u
 XNL3W low3_t WGO low3_w VSS sg13_lv_nmos w=1.2u l=0.13u
-XNL3A low3_w addr1 low3_s VSS sg13_lv_nmos w=1.2u l=0.13u
-XNL3B low3_s addr0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL3A low3_w RA1 low3_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNL3B low3_s RA0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPL3C LOW3 low3_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNL3C LOW3 low3_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * PREDECODE RA3 RA2
-XPH0A high0_n addr3_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPH0B high0_n addr2_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNH0A high0_n addr3_n high0_s VSS sg13_lv_nmos w=0.6u l=0.13u
-XNH0B high0_s addr2_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPH0A high0_n RA_N3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPH0B high0_n RA_N2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNH0A high0_n RA_N3 high0_s VSS sg13_lv_nmos w=0.6u l=0.13u
+XNH0B high0_s RA_N2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPH0C HIGH0 high0_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 row NAND inputs + 16-row wire
 XNH0C HIGH0 high0_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-XPH1A high1_n addr3_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPH1B high1_n addr2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNH1A high1_n addr3_n high1_s VSS sg13_lv_nmos w=0.6u l=0.13u
-XNH1B high1_s addr2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPH1A high1_n RA_N3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPH1B high1_n RA2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNH1A high1_n RA_N3 high1_s VSS sg13_lv_nmos w=0.6u l=0.13u
+XNH1B high1_s RA2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPH1C HIGH1 high1_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNH1C HIGH1 high1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-XPH2A high2_n addr3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPH2B high2_n addr2_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNH2A high2_n addr3 high2_s VSS sg13_lv_nmos w=0.6u l=0.13u
-XNH2B high2_s addr2_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPH2A high2_n RA3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPH2B high2_n RA_N2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNH2A high2_n RA3 high2_s VSS sg13_lv_nmos w=0.6u l=0.13u
+XNH2B high2_s RA_N2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPH2C HIGH2 high2_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNH2C HIGH2 high2_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-XPH3A high3_n addr3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPH3B high3_n addr2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNH3A high3_n addr3 high3_s VSS sg13_lv_nmos w=0.6u l=0.13u
-XNH3B high3_s addr2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPH3A high3_n RA3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XPH3B high3_n RA2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNH3A high3_n RA3 high3_s VSS sg13_lv_nmos w=0.6u l=0.13u
+XNH3B high3_s RA2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPH3C HIGH3 high3_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNH3C HIGH3 high3_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * ENABLE TRACKING
 * A copy of the RA3 RA2 predecode path (NAND2, inverter, four row NAND loads) delays the
-* rise of WL_EN, then two inverters cover the register delay by which RA trails WL_EN (about
-* 0.2 ns at ss), so a word line rises with its LOW line, as the replica's decode does. In the
-* read bench on the extracted array a LOW line rises 0.13 ns (ff) to 0.31 ns (ss) after the
-* HIGH lines have settled, and a row that is not read lifts its word line by at most 1.8% of
-* VDD. Both paths scale with the corner like the flops.
+* rise of WL_EN. WL_EN leaves the sequencer through a buffer and passes two inverters here,
+* about a register's clock-to-output, so a word line rises with its LOW line, as the replica's
+* decode does. Rows 11 and 15 share LOW3, so the tracking and the address path lose delay
+* only together. Both paths scale with the corner like the flops.
 * The fall takes the short path through the enable gate, so word lines drop promptly, and
 * STOP from the timing block ends the word line of a read or a write there too.
-XPTA track_n en VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPTB track_n VDDP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNTA track_n en track_s VSS sg13_lv_nmos w=0.6u l=0.13u
-XNTB track_s VDDP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPTC track track_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
-XNTC track track_n VSS VSS sg13_lv_nmos w=1u l=0.13u
-XCT1 VSS track VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=4   ; four row NAND inputs, NMOS part
-XCT2 VDDP track VDDP VDDP sg13_lv_pmos w=4.8u l=0.13u ng=4 ; four row NAND inputs, PMOS part
-
-XPD1 delay1 track VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XND1 delay1 track VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD4 delay4 delay1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XND4 delay4 delay1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPTA track_n en VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u   ; a half-size copy: same delay, half the charge
+XPTB track_n VDDP VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XNTA track_n en track_s VSS sg13_lv_nmos w=0.45u l=0.13u
+XNTB track_s VDDP VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XPTC track track_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XNTC track track_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XCT1 VSS track VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2   ; half of four row NAND inputs, NMOS part
+XCT2 VDDP track VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u ng=2 ; half of four row NAND inputs, PMOS part
 
 XPG1 gate_n en VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XPG2 gate_n delay4 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XPG2 gate_n track VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XPG3 gate_n stop_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNG1 gate_n delay4 gate_s VSS sg13_lv_nmos w=1.5u l=0.13u
+XNG1 gate_n track gate_s VSS sg13_lv_nmos w=1.5u l=0.13u
 XNG2 gate_s stop_n gate_t VSS sg13_lv_nmos w=1.5u l=0.13u
 XNG3 gate_t en VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XPG4 EN_D gate_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 predecode NAND inputs + replica decode
+XPG4 EN_D gate_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; predecode and replica decode delays, precharge window
 XNG4 EN_D gate_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* The predecoders take EN_D two stages late, so the column precharge window, which opens
+* with EN_D, has time to lift a BL from 0 V. The replica decode has the same delay.
+XPGA en_late_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XNGA en_late_n EN_D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPGB en_late en_late_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 predecode NAND inputs
+XNGB en_late en_late_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * ROWS
 Xrow0 LOW0 HIGH0 REF_N HOLD WL0 VVSS0 VDD VDDP VSS clads_row_driver

@@ -16,49 +16,47 @@ XNS OUT SN VSS VSS sg13_lv_nmos w=0.15u l=0.5u    ; weak pull-down
 Xnode SN PRE out VDDP VSS clads_sense_node
 
 * OUTPUT LATCH
-* The latch is on VDD and its clock is made on VDD, so it holds while the sense stage on
-* VDDP collapses in sleep.
-XPD1 data1 EN_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPD2 store out data1 VDD sg13_lv_pmos w=0.6u l=0.13u
-XND2 store out data2 VSS sg13_lv_nmos w=0.4u l=0.13u
-XND1 data2 EN VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* The latch node is the Q pin itself: the clocked data stack drives it while the capture pulse
+* lasts and the clocked feedback inverter holds it after, so the pin is never left to a keeper.
+* The latch is on VDD and its clock is made on VDD, so it holds while the sense stage on VDDP
+* collapses in sleep. The clock devices sit at Q: the data settles before the capture pulse,
+* so each stack's inner node is already at its rail when the latch opens.
+XPD1 data1 out VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; buf_4 input + 10 fF
+XPD2 Q EN_N data1 VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XND2 Q EN data2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=2
+XND1 data2 out VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2
 
-XPI store_n store VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; output inverter + feedback
-XNI store_n store VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XPI q_n Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNI q_n Q VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
-XPF1 hold1 EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XPF2 store store_n hold1 VDD sg13_lv_pmos w=0.15u l=0.13u
-XNF2 store store_n hold2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XNF1 hold2 EN_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-
-* OUTPUT DRIVER
-XPO Q store_n VDD VDD sg13_lv_pmos w=2u l=0.13u ; buf_4 input + 10 fF
-XNO Q store_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPF1 hold1 EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; holds the pin
+XPF2 Q q_n hold1 VDD sg13_lv_pmos w=0.6u l=0.13u
+XNF2 Q q_n hold2 VSS sg13_lv_nmos w=0.4u l=0.13u
+XNF1 hold2 EN_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 .ends
 
-.subckt clads_sense SN0 SN1 SN2 SN3 PRE_B RD_EN CAPTURE Q0 Q1 Q2 Q3 VDD VDDP VSS
+.subckt clads_sense SN0 SN1 SN2 SN3 PRECHARGE RD_EN CAPTURE_N Q0 Q1 Q2 Q3 VDD VDDP VSS
 
-* INPUT BUFFERS
-XPPA pre_n PRE_B VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-XNPA pre_n PRE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPPB pre pre_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u ; 4 precharge gates
-XNPB pre pre_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* PRECHARGE
+* The sense nodes are precharged in the column group's window, since the mux raises a BL
+* that starts at 0 V only to VDD - Vtn.
+XPPB pre PRECHARGE VDDP VDDP sg13_lv_pmos w=1u l=0.13u ; 4 precharge gates
+XNPB pre PRECHARGE VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * LATCH CLOCK
 * The latches open only for the capture pulse of the replica, and only in a read. The gate
 * sits on VDD with the latches, and RD_EN is low in sleep, so the latches stay shut while
-* CAPTURE on VDDP collapses.
+* CAPTURE_N on VDDP collapses. The NOR opens the NMOS side, which passes a read of 0, one
+* gate after the pulse.
 XPRA rd_n RD_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XNRA rd_n RD_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPRB rd rd_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XNRB rd rd_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-XPC1 en_n rd VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPC2 en_n CAPTURE VDD VDD sg13_lv_pmos w=1u l=0.13u
-XNC1 en_n CAPTURE en_s VSS sg13_lv_nmos w=1.2u l=0.13u ; 4 latch gates + inverter, fast fall
-XNC2 en_s rd VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XPC3 en en_n VDD VDD sg13_lv_pmos w=1u l=0.13u ; 8 latch clock gates
-XNC3 en en_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPC1 en_s rd_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XPC2 en CAPTURE_N en_s VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 8 latch gates + inverter
+XNC1 en CAPTURE_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNC2 en rd_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPC3 en_n en VDD VDD sg13_lv_pmos w=1u l=0.13u ; 8 latch gates
+XNC3 en_n en VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * BITS
 XBIT0 SN0 pre en en_n Q0 VDD VDDP VSS clads_sense_bit

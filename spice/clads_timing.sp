@@ -1,6 +1,6 @@
 * clads_timing
 
-.subckt clads_timing WR_EN RD_EN PRE_B EN_D REF WRITE STOP CAPTURE WGO
+.subckt clads_timing WR_EN RD_EN PRE_B EN_D REF WRITE STOP CAPTURE_N WGO PRECHARGE
 + DEC REPLICA_WL REPLICA_VVSS REPLICA_BL VDD VDDP VSS
 
 * INPUT BUFFERS
@@ -18,58 +18,60 @@ XPPB pre pre_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XNPB pre pre_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * REPLICA DECODE
-* A copy of a RA1 RA0 predecode gate and its four row NAND loads, from the same EN_D. Its
-* write hold-off input is tied on, so the refresh still sees the decode settle.
-XPDA dec_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPDB dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPDC dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XPDW dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNDA dec_n EN_D dec_t VSS sg13_lv_nmos w=1.2u l=0.13u
-XNDW dec_t VDDP dec_w VSS sg13_lv_nmos w=1.2u l=0.13u
-XNDB dec_w VDDP dec_s VSS sg13_lv_nmos w=1.2u l=0.13u
-XNDC dec_s VDDP VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XPDD DEC dec_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
-XNDD DEC dec_n VSS VSS sg13_lv_nmos w=1u l=0.13u
-XCD1 VSS DEC VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2     ; two more row NAND inputs, NMOS part
-XCD2 VDDP DEC VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u ng=2 ; two more row NAND inputs, PMOS part
+* A half-size copy of a RA1 RA0 predecode gate and its four row NAND loads, from EN_D delayed as
+* in the rows, with half the line: the same delay for half the charge. Its write hold-off input
+* is tied on, so the refresh still sees the decode settle.
+XPDE dec_en_n EN_D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ; the rows' two-stage delay of EN_D
+XNDE dec_en_n EN_D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPDF dec_en dec_en_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+XNDF dec_en dec_en_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XCE1 VSS dec_en VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=3     ; three more predecode inputs, NMOS part
+XCE2 VDDP dec_en VDDP VDDP sg13_lv_pmos w=1.8u l=0.13u ng=3 ; three more predecode inputs, PMOS part
+XPDA dec_n dec_en VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XPDB dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XPDC dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XPDW dec_n VDDP VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XNDA dec_n dec_en dec_t VSS sg13_lv_nmos w=0.9u l=0.13u ; narrow devices are slow at ss, so the stack is wider than half
+XNDW dec_t VDDP dec_w VSS sg13_lv_nmos w=0.9u l=0.13u
+XNDB dec_w VDDP dec_s VSS sg13_lv_nmos w=0.9u l=0.13u
+XNDC dec_s VDDP VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XPDD DEC dec_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XNDD DEC dec_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * REPLICA ROW
-* A copy of a row driver (clads_row_driver) whose HIGH input is RD_EN, so the replica runs in
-* reads only. It never refreshes, and its VVSS returns with STOP. The VVSS part carries two
-* read stacks, so it is an eighth of a row's (driver, line and loads), which saves 0.14 pJ a
-* read against a full copy.
-XRPS1 replica_sel_n DEC VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-XRPS2 replica_sel_n rd VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-XRNS1 replica_sel_n DEC replica_s1 VSS sg13_lv_nmos w=1.2u l=0.13u
-XRNS2 replica_s1 rd VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XRPW1 REPLICA_WL replica_sel_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2
-XRPW2 REPLICA_WL VDDP VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2  ; the refresh pull-up, held off
-XRNW1 REPLICA_WL VDDP replica_s3 VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
-XRNW2 replica_s3 replica_sel_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+* A half-size copy of a row driver (clads_row_driver) on half a word line, whose HIGH input is
+* RD_EN, so the replica runs in reads only. It never refreshes, and its VVSS returns with STOP.
+* The VVSS part is an eighth of a row's (driver, line and loads), as sized for two read stacks,
+* which saves 0.14 pJ a read against a full copy.
+XRPS1 replica_sel_n DEC VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XRPS2 replica_sel_n rd VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+XRNS1 replica_sel_n DEC replica_s1 VSS sg13_lv_nmos w=0.8u l=0.13u
+XRNS2 replica_s1 rd VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XRPW1 REPLICA_WL replica_sel_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XRPW2 REPLICA_WL VDDP VDDP VDDP sg13_lv_pmos w=1u l=0.13u  ; the refresh pull-up, held off
+XRNW1 REPLICA_WL VDDP replica_s3 VSS sg13_lv_nmos w=1.25u l=0.13u
+XRNW2 replica_s3 replica_sel_n VSS VSS sg13_lv_nmos w=1.25u l=0.13u
 XRPV1 replica_sel replica_sel_n replica_pv VDDP sg13_lv_pmos w=0.15u l=0.14u ; l trimmed so the event keeps the full copy's timing
 XRPV3 replica_pv STOP VDDP VDDP sg13_lv_pmos w=0.15u l=0.14u
 XRNV1 replica_sel replica_sel_n VSS VSS sg13_lv_nmos w=0.25u l=0.13u
 XRNV3 replica_sel STOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRPV2 REPLICA_VVSS replica_sel VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XRNV2 REPLICA_VVSS replica_sel VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; two read currents, as 24 um carries sixteen
-XWL VSS REPLICA_WL VSS VSS sg13_lv_nmos w=7u l=0.13u ng=14  ; the other 14 MN5 gates of a row
+XWL VSS REPLICA_WL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=6  ; half of the other 14 MN5 gates of a row
 XVV REPLICA_VVSS VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=2 ; an eighth of the other 14 MN6 sources
 
 * REPLICA COLUMN
-* Two read stacks with MN6 held on, on a BL three array columns long with 46 idle MN5
-* drains: three times a real BL's load for two cells' current, so the replica BL falls
-* about as fast as a nominal cell's on a row whose sixteen BLs all discharge, and the two
-* event stages give the margin over a slow cell. Two stacks also halve the replica's own
-* spread.
+* One read stack with MN6 held on, on a BL one and a half array columns long with 23 idle MN5
+* drains: one and a half times a real BL's load for one cell's current, so the replica BL
+* falls about as fast as a nominal cell's on a row whose sixteen BLs all discharge, and the two
+* event stages give the margin over a slow cell.
 XMN5A REPLICA_BL REPLICA_WL xa VSS sg13_lv_nmos w=0.5u l=0.13u ; as the cell's MN5
 XMN6A xa VDD REPLICA_VVSS VSS sg13_lv_nmos w=0.4u l=0.13u      ; as the cell's MN6, gate at the stored 1
-XMN5B REPLICA_BL REPLICA_WL xb VSS sg13_lv_nmos w=0.5u l=0.13u
-XMN6B xb VDD REPLICA_VVSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XIDLE1 REPLICA_BL VSS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIDLE2 REPLICA_BL VSS VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=45
+XIDLE2 REPLICA_BL VSS VSS VSS sg13_lv_nmos w=11u l=0.13u ng=22
 
-XPRE REPLICA_BL pch VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; on VDD as the real precharge, three times the load
-XPD REPLICA_BL VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; idle write pull-down, as on a real BL
+XPRE REPLICA_BL pch VDD VDD sg13_lv_pmos w=1u l=0.13u ; on VDD as the real precharge
+XPD REPLICA_BL VSS VSS VSS sg13_lv_nmos w=1u l=0.13u  ; idle write pull-down, as on a real BL
 XPPC pch pre_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u         ; as a group precharge gate
 XNPC pch pre_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
@@ -108,23 +110,41 @@ XPK2 hold2 hold1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
 XNK2 hold2 hold1 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
 XPK3 hold3 hold2 VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u
 XNK3 hold3 hold2 VSS VSS sg13_lv_nmos w=0.15u l=0.35u
-XPK4 capture_n fired VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XPK5 capture_n hold3 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNK4 capture_n fired capture_s VSS sg13_lv_nmos w=1u l=0.13u
-XNK5 capture_s hold3 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPK6 CAPTURE capture_n VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u ; latch clock gate across the four bits
-XNK6 CAPTURE capture_n VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+XPK4 CAPTURE_N fired VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XPK5 CAPTURE_N hold3 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XNK4 CAPTURE_N fired capture_s VSS sg13_lv_nmos w=2u l=0.13u ; latch clock gate across the four bits
+XNK5 capture_s hold3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* PRECHARGE WINDOW
+* A read precharges its column group and the sense nodes from EN_D until a copy of the replica
+* row select falls, one stage ahead of the word line, so the precharge turns off about as the
+* row's VVSS falls. EN_D tracks the column address, so the group read last is not recharged.
+* The copy is a full-size row NAND on DEC, and with the replica row's and the refresh check's
+* half-size NANDs it makes DEC's four half-size row loads.
+XPCA select_copy_n DEC VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+XPCB select_copy_n rd VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+XNCA select_copy_n DEC select_copy_s VSS sg13_lv_nmos w=1.2u l=0.13u
+XNCB select_copy_s rd VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+
+XPOB precharge_n EN_D VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XPOC precharge_n rd VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XPOD precharge_n select_copy_n VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u ; closes the window
+XNOB precharge_n EN_D open_s VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XNOC open_s rd open_t VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XNOD open_t select_copy_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XPOE PRECHARGE precharge_n VDDP VDDP sg13_lv_pmos w=4u l=0.13u ng=2 ; 4 group gates, sense and 40 um
+XNOE PRECHARGE precharge_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * REFRESH
 * The refresh starts with WR_EN and ends once its own delay has passed and the replica
 * decode shows that the row select has settled, so the write pulse finds the decode ready.
 * A latch keeps it ended until WR_EN falls.
-XPS1 dsel_n DEC VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ; a row NAND with its HIGH input tied on
-XPS2 dsel_n VDDP VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-XNS1 dsel_n DEC dsel_s VSS sg13_lv_nmos w=1.2u l=0.13u
-XNS2 dsel_s VDDP VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XCS1 VSS dsel_n VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2      ; the WL driver's gates
-XCS2 VDDP dsel_n VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2
+XPS1 dsel_n DEC VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ; a half-size row NAND, its HIGH input the write
+XPS2 dsel_n wr VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u  ; so it stays still in reads
+XNS1 dsel_n DEC dsel_s VSS sg13_lv_nmos w=0.6u l=0.13u
+XNS2 dsel_s wr VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XCS1 VSS dsel_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u      ; half the WL driver's gates
+XCS2 VDDP dsel_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 
 XPT1 timer1 wr VDDP VDDP sg13_lv_pmos w=0.3u l=0.35u ; about 90 ps a stage at tt
 XNT1 timer1 wr VSS VSS sg13_lv_nmos w=0.15u l=0.35u

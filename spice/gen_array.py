@@ -18,8 +18,8 @@ PREDECODE_UM = 30
 GROUP_UM = 42
 ENABLE_UM = 10
 TIMING_UM = 40
-REPLICA_BL_LENGTHS = 3
-REPLICA_VVSS_SHARE = 8  # two read stacks against a row's sixteen
+REPLICA_BL_LENGTHS = 1.5
+REPLICA_VVSS_SHARE = 8  # sized for two read stacks against a row's sixteen
 ROW_LINES = ("WL", "VVSS")
 COLUMN_LINES = ("WWLA", "WWLB", "BL")
 
@@ -66,7 +66,8 @@ def periphery_lines():
     """(net, fF, label) for the periphery's long lines, in port order."""
     lines = [(f"low{index}", per_um(PREDECODE_UM), "predecode, along the row drivers") for index in range(4)]
     lines += [(f"high{index}", per_um(PREDECODE_UM), "predecode, along the row drivers") for index in range(4)]
-    lines += [("en_d", per_um(ENABLE_UM), "row enable to the predecoders and the replica decode")]
+    lines += [("en_d", per_um(ENABLE_UM),
+               "row enable to the predecode delay, the replica decode and the precharge window")]
     lines += [("ref_n", per_um(PREDECODE_UM), "refresh and VVSS hold, along the row drivers"),
               ("hold", per_um(PREDECODE_UM), "refresh and VVSS hold, along the row drivers")]
     for name, suffix, label in (("sel", "", "column select"), ("wsel", "_n", "write select"),
@@ -75,13 +76,13 @@ def periphery_lines():
                   for index in range(4)]
     lines += [("precharge", per_um(GROUP_UM), "column-group inputs, across the array"),
               ("wr_int", per_um(GROUP_UM), "column-group inputs, across the array")]
-    lines += [("dec", per_um(PREDECODE_UM), "replica decode, as a predecode line"),
-              ("replica_wl", ARRAY_LINE_FF["WL"], "replica word line, as an array row"),
+    lines += [("dec", per_um(PREDECODE_UM) / 2, "replica decode, half a predecode line"),
+              ("replica_wl", ARRAY_LINE_FF["WL"] / 2, "replica word line, half an array row"),
               ("replica_vvss", ARRAY_LINE_FF["VVSS"] / REPLICA_VVSS_SHARE,
                "replica VVSS, an eighth of an array row"),
-              ("replica_bl", REPLICA_BL_LENGTHS * ARRAY_LINE_FF["BL"], "replica BL, three array columns long")]
+              ("replica_bl", REPLICA_BL_LENGTHS * ARRAY_LINE_FF["BL"], "replica BL, one and a half array columns long")]
     lines += [(name, per_um(TIMING_UM), "timing block outputs to the rows, columns and sense")
-              for name in ("ref", "write", "stop", "capture", "wgo")]
+              for name in ("ref", "write", "stop", "capture_n", "wgo")]
     return lines
 
 

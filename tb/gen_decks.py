@@ -266,28 +266,45 @@ def pattern_sparse_bench():
 
 
 FAR_WORD = 63  # row 15, column select 3
+NEAR_WORD = 0  # row 0, column select 0: every address bit differs from the far word
 SAME_COLUMN_WORD = 47  # row 11, column select 3
+ENERGY_READS = 4
 
 
-def read_bench():
-    """Far row and column: every bit reads 0 after 0, 1 after 0, 1 after 1 and 0 after 1.
+def read_cycles():
+    """Reads alternating between words 0 and 63, then 47 twice and 63 again.
 
-    Row 15 holds 0 in every cell, so each read of it discharges all sixteen BLs (the energy
-    case); the word in row 11 holds 1s.
+    Rows 0 and 15 hold 0 in every cell, so each of their reads discharges all sixteen BLs and
+    every address line and predecoder toggles between them (the worst data for read energy,
+    design review E4). Word 47 in row 11 holds 1s, so the far column reads 1 after 0 (47
+    after 0), 1 after 1 and 0 after 1 (63 after 47).
     """
     state = base_state()
     for column in range(COLUMNS):
+        state[0][column] = 0
         state[15][column] = 0
     preset(state, SAME_COLUMN_WORD, (1, 1, 1, 1))
     cycles = reset_cycles()
     first = len(cycles)
-    cycles += [Cycle("read", FAR_WORD), Cycle("read", FAR_WORD), Cycle("read", FAR_WORD),
+    cycles += [Cycle("read", NEAR_WORD), Cycle("read", FAR_WORD), Cycle("read", NEAR_WORD),
+               Cycle("read", FAR_WORD), Cycle("read", NEAR_WORD),
                Cycle("read", SAME_COLUMN_WORD), Cycle("read", SAME_COLUMN_WORD),
                Cycle("read", FAR_WORD), Cycle("idle")]
+    # Energy over the four reads after the first, each of which finds the other word's address
+    # in the registers
+    times, _ = starts(cycles)
+    window = (times[first + 1], times[first + 1 + ENERGY_READS])
+    return cycles, state, first, window
+
+
+def read_bench():
+    """Far row and column: every bit reads 0 after 0, 1 after 0, 1 after 1 and 0 after 1, and
+    the read energy on reads alternating between two all-0 rows."""
+    cycles, state, first, (begin, end) = read_cycles()
     times, _ = starts(cycles)
     measures = ""
     names = []
-    for index, edge in ((first + 3, "rise"), (first + 5, "fall")):
+    for index, edge in ((first + 5, "rise"), (first + 7, "fall")):
         start = times[index]
         for bit in range(BITS):
             name = f"t_c{index}_q{bit}"
@@ -296,15 +313,110 @@ def read_bench():
                          f"targ v(q{bit}) val='vdd/2' {edge}=1 td={start:.1f}n\n")
     worst = nested("max", names)
     measures += f".meas tran access_ns param='1e9*{worst}'\n"
-    begin, end = times[first], times[first + 3]
     measures += f".meas tran read_charge integ i(VDD) from={begin:.1f}n to={end:.1f}n\n"
-    measures += ".meas tran energy_pj param='-1e12*read_charge*vdd/3'\n"
+    measures += f".meas tran energy_pj param='-1e12*read_charge*vdd/{ENERGY_READS}'\n"
     # Read path of bit 3 for the datasheet's waveform
     path = [f"v({CORE}.{node})" for node in ("wl15", "vvss15", "bl15", "sn3", "replica_bl",
-                                              "capture")]
+                                              "capture_n")]
     saves = pin_saves() + ["i(VDD)"] + path
     text = deck("read bench", cycles, state, measures, saves, raw="read.raw")
     return text, schedule(cycles, state)
+
+
+# SUPPLY SPLIT
+# The read bench's traffic with a zero-volt source in each block's supply taps, for the energy
+# split of the design notes. The macro and core are copied from spice/ with every block's VDD and
+# VDDP renamed to its own tap; the header, its decoupling and VDDP stay in the power block. The
+# power block's own share is its VDD tap less the VDDP that the other blocks drew through it.
+SPLIT_BLOCKS = ["seq", "rows", "columns", "sense", "timing", "power", "array"]
+
+
+def tapped(text, block, supplies):
+    """An instance's lines with its supply ports renamed to the block's taps."""
+    lines = text.split("\n")
+    out = []
+    for line in lines:
+        tokens = line.split(" ")
+        tokens = [f"{name.lower()}_{block}" if name in supplies else name for name in tokens]
+        out.append(" ".join(tokens))
+    return "\n".join(out)
+
+
+def split_netlists():
+    """clads_macro_split and clads_core_split, typed out from spice/clads_macro.sp and
+    spice/clads_core.sp with each block's supply on a tap of its own."""
+    root = HERE.parent
+    core = (root / "spice" / "clads_core.sp").read_text()
+    macro = (root / "spice" / "clads_macro.sp").read_text()
+    body = core[core.index(".subckt clads_core"):core.index(".ends clads_core")]
+    blocks = body.split("\n* ")
+    out = []
+    for chunk in blocks:
+        for block in SPLIT_BLOCKS:
+            if f" clads_{block}" in chunk and block != "power":
+                chunk = tapped(chunk, block, {"VDD", "VDDP"})
+        if " clads_power" in chunk:
+            chunk = tapped(chunk, "power", {"VDD"})
+        out.append(chunk)
+    body = "\n* ".join(out).replace(".subckt clads_core ", ".subckt clads_core_split ")
+    taps = "\n* SUPPLY TAPS\n"
+    for block in SPLIT_BLOCKS:
+        if block == "seq":
+            continue
+        taps += f"Vtap_{block} VDD vdd_{block} 0\n"
+        if block not in ("power", "array"):
+            taps += f"Vtapp_{block} VDDP vddp_{block} 0\n"
+    body += taps + ".ends clads_core_split\n"
+    mbody = macro[macro.index(".subckt clads_macro"):macro.index(".ends clads_macro")]
+    mbody = mbody.replace(".subckt clads_macro ", ".subckt clads_macro_split ")
+    mbody = mbody.replace("VDD VSS clads_seq", "vdd_seq VSS clads_seq")
+    mbody = mbody.replace("VDD VSS clads_core", "VDD VSS clads_core_split")
+    mbody += "Vtap_seq VDD vdd_seq 0\n.ends clads_macro_split\n"
+    for port in ("VDD VSS clads_seq", "VDD VSS clads_core"):
+        if port not in macro:
+            raise ValueError(f"spice/clads_macro.sp: no '{port}' to tap")
+    return mbody + "\n" + body
+
+
+def read_split_bench():
+    """The read bench's traffic on the macro with a supply tap for each block."""
+    cycles, state, first, (begin, end) = read_cycles()
+    text, _ = read_bench()
+    text = text.replace("* CLADS read bench", "* CLADS read bench, supply split")
+    text = text.replace(".include spice/clads_macro.sp\n.include spice/clads_core.sp\n",
+                        ".include build/syn/clads_seq.sp\n")
+    text = text.replace("clads_macro\n", "clads_macro_split\n")
+    text = text.replace("write read.raw\n", "")
+    text = text.replace("set filetype=binary\n", "")
+    measures = "\n* SUPPLY SPLIT\n"
+    vddp_terms = []
+    currents = []
+    for block in SPLIT_BLOCKS:
+        taps = [f"Vtap_{block}"]
+        if block not in ("seq", "power", "array"):
+            taps.append(f"Vtapp_{block}")
+        for tap in taps:
+            source = f"v.xmacro.{tap}" if block == "seq" else f"v.xmacro.xcore.{tap}"
+            currents.append(f"i({source.lower()})")
+            name = f"q_{tap.lower()}"
+            measures += (f".meas tran {name} integ i({source.lower()}) from={begin:.1f}n "
+                         f"to={end:.1f}n\n")
+            if tap.startswith("Vtapp"):
+                vddp_terms.append(name)
+        terms = "+".join(f"q_{tap.lower()}" for tap in taps)
+        if block == "power":
+            terms = f"q_vtap_power-({'+'.join(vddp_terms)})" if vddp_terms else terms
+            continue
+        measures += f".meas tran {block}_pj param='1e12*({terms})*vdd/{ENERGY_READS}'\n"
+    power = f"q_vtap_power-({'+'.join(vddp_terms)})"
+    measures += f".meas tran power_pj param='1e12*({power})*vdd/{ENERGY_READS}'\n"
+    parts = "+".join(f"{block}_pj" for block in SPLIT_BLOCKS)
+    measures += f".meas tran sum_pj param='{parts}'\n"
+    measures = save_lines(currents) + measures
+    text = text.replace("\n.control\n", measures + "\n.control\n", 1)
+    text = text.replace("* MACRO\n", "* MACRO\n" + split_netlists() + "\n", 1)
+    # No schedule: the read bench's own schedule and checks cover the traffic
+    return text, None
 
 
 def write_bench():
@@ -435,14 +547,13 @@ def wake_bench():
               Cycle("read", FAR_WORD), Cycle("idle")]
     times, _ = starts(cycles)
     release = times[1] + cycles[1].high - RELEASE
-    # The pins show the inverse of the stored word: each output latch is preset, not only its pin,
-    # or the latch drives the pin back to its own state at once.
+    # The pins show the inverse of the stored word: each output latch's feedback node is preset
+    # with its pin, or the latch drives the pin back to its own state at once.
     inverse = [1 - value for value in word_data(state, FAR_WORD)]
     extra = f".ic v({CORE}.vddp)=0"
     for bit, value in enumerate(inverse):
         extra += (f" v(q{bit})={level(value, False)}"
-                  f" v({CORE}.xsense.xbit{bit}.store)={level(value, False)}"
-                  f" v({CORE}.xsense.xbit{bit}.store_n)={level(1 - value, False)}")
+                  f" v({CORE}.xsense.xbit{bit}.q_n)={level(1 - value, False)}")
     extra += "\n"
     measures = ""
     names = []
@@ -502,6 +613,7 @@ BENCHES = {
     "pattern": pattern_bench,
     "pattern_sparse": pattern_sparse_bench,
     "read": read_bench,
+    "read_split": read_split_bench,
     "write": write_bench,
     "column": column_bench,
     "slowclk": slowclk_bench,

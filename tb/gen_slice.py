@@ -109,7 +109,12 @@ def deck():
     for enable, clock in ENABLES:
         text += f"Xbuffer_{enable} {enable} {clock} vdd 0 sg13g2_buf_2\n"
     for output, data, clock in REGISTERS:
-        text += f"Xflop_{output} {output} {clock} {data} reset_n vdd 0 sg13g2_dfrbpq_1\n"
+        if output.startswith("ra"):
+            complement = output.replace("ra", "ra_n")
+            text += (f"Xflop_{output} {output} {complement} {clock} {data} reset_n vdd 0 "
+                     "sg13g2_dfrbp_1\n")
+        else:
+            text += f"Xflop_{output} {output} {clock} {data} reset_n vdd 0 sg13g2_dfrbpq_1\n"
 
     rows = " ".join(f"wl{row}" for row in range(ROWS))
     vvss = " ".join(f"vvss{row}" for row in range(ROWS))
@@ -117,16 +122,16 @@ def deck():
     wwla = " ".join(f"wwla{column}" for column in range(16))
     wwlb = " ".join(f"wwlb{column}" for column in range(16))
     text += "\n* BLOCKS\n* VDDP is tied to VDD, as the header is not part of the slice.\n"
-    text += (f"Xrows ra0 ra1 ra2 ra3 wl_en stop ref\n+ {rows}\n+ {vvss}\n"
+    text += (f"Xrows ra0 ra1 ra2 ra3 ra_n0 ra_n1 ra_n2 ra_n3 wl_en stop ref\n+ {rows}\n+ {vvss}\n"
              f"+ en_d wgo {ROW_LINES} vdd vdd 0 clads_rows\n")
-    text += (f"Xcolumns ca0 ca1 d_low d_low d_low wd3 write ref pre_b\n"
+    text += (f"Xcolumns ca0 ca1 d_low d_low d_low wd3 write ref\n"
              f"+ {bls}\n+ {wwla}\n+ {wwlb}\n+ sn0 sn1 sn2 sn3\n+ {GROUP_LINES}\n"
              "+ precharge wr_int vdd vdd 0 clads_columns\n")
-    text += "Xsense sn0 sn1 sn2 sn3 pre_b rd_en capture q0 q1 q2 q3 vdd vdd 0 clads_sense\n"
-    text += (f"Xtiming wr_en rd_en pre_b en_d ref write stop capture wgo\n+ {REPLICA_LINES} "
+    text += "Xsense sn0 sn1 sn2 sn3 precharge rd_en capture_n q0 q1 q2 q3 vdd vdd 0 clads_sense\n"
+    text += (f"Xtiming wr_en rd_en pre_b en_d ref write stop capture_n wgo precharge\n+ {REPLICA_LINES} "
              "vdd vdd 0 clads_timing\n")
     text += (f"Xwires {PREDECODE_LINES} en_d ref_n hold\n"
-             f"+ {GROUP_LINES}\n+ precharge wr_int {REPLICA_LINES} ref write stop capture wgo\n"
+             f"+ {GROUP_LINES}\n+ precharge wr_int {REPLICA_LINES} ref write stop capture_n wgo\n"
              "+ 0 clads_wires\n")
     text += "\n* ARRAY LINE LOADS, from the extracted array\n"
     text += line_loads(range(ROWS), range(16))

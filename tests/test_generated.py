@@ -27,8 +27,8 @@ def test_array_wires_every_cell_once():
     assert "Xr5c9 WL5 VVSS5 WWLA9 WWLB9 BL9 VDD VSS clads_cell" in cells
 
 
-@pytest.mark.parametrize("bench", ["pattern", "pattern_sparse", "read", "write", "column",
-                                   "slowclk", "wake", "sleep", "retention"])
+@pytest.mark.parametrize("bench", ["pattern", "pattern_sparse", "read", "read_split", "write",
+                                   "column", "slowclk", "wake", "sleep", "retention"])
 def test_decks_match_their_generator(bench):
     generator = load(ROOT / "tb" / "gen_decks.py")
     text, plan = generator.BENCHES[bench]()
@@ -78,7 +78,35 @@ def test_read_bench_covers_every_data_history():
     histories = {(before[bit], after[bit]) for before, after in zip(words, words[1:])
                  for bit in range(4)}
     assert histories == {(0, 0), (0, 1), (1, 0), (1, 1)}
-    assert all(read["row"] in (15, 11) and read["column"] == 3 for read in plan["reads"])
+    timed = [read for read in plan["reads"] if read["row"] != 0]
+    assert all(read["row"] in (15, 11) and read["column"] == 3 for read in timed)
+
+
+def test_read_energy_alternates_between_two_all_zero_rows():
+    generator = load(ROOT / "tb" / "gen_decks.py")
+    cycles, state, _, (begin, end) = generator.read_cycles()
+    times, _ = generator.starts(cycles)
+    words = [cycle.word for cycle, start in zip(cycles, times) if begin <= start < end]
+    assert words == [63, 0, 63, 0]
+    assert all(cycle.op == "read" for cycle, start in zip(cycles, times) if begin <= start < end)
+    assert state[0] == [0] * 16 and state[15] == [0] * 16
+    # every address bit toggles from one read to the next, the first one included
+    previous = [cycle.word for cycle, start in zip(cycles, times) if start < begin][-1]
+    assert previous ^ words[0] == 63
+
+
+def test_split_deck_taps_every_block_once():
+    generator = load(ROOT / "tb" / "gen_decks.py")
+    text, plan = generator.read_split_bench()
+    assert plan is None
+    for block in generator.SPLIT_BLOCKS:
+        assert text.count(f".meas tran {block}_pj ") == 1
+    assert "vdd_seq VSS clads_seq" in text and "Vtap_seq VDD vdd_seq 0" in text
+    instances = [line for line in text.splitlines() if line.startswith(("+", "X"))]
+    for line in instances:
+        if line.rstrip().endswith(("clads_rows", "clads_columns", "clads_sense", "clads_timing")):
+            assert " VDD " not in line and " VDDP " not in line
+    assert ".meas tran sum_pj param='seq_pj+rows_pj+columns_pj+sense_pj+timing_pj+power_pj+array_pj'" in text
 
 
 def test_slice_matches_its_generator():

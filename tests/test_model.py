@@ -29,7 +29,7 @@ def flat_corner(**changes):
     settings = dict(
         supply=supply, trip=np.full(4, 0.6), cell=np.full(4, 60e-6), leak=np.zeros(4),
         keeper=np.zeros(4), cell_sigma=np.full(4, 0.01), trip_sigma=np.full(4, 0.01),
-        capacitance=20e-15, replica_capacitance=60e-15,
+        capacitance=20e-15, replica_capacitance=30e-15,
         periphery={"k": 0.5e-9, "vt": 0.0, "alpha": 1.0},
         sense={"k": 0.1e-9, "vt": 0.0, "alpha": 1.0},
         event={"k": 0.1e-9, "vt": 0.0, "alpha": 1.0},
@@ -62,7 +62,8 @@ def test_access_sums_its_terms():
     corner = flat_corner()
     parts = model.read_parts(corner, 1.2)
     assert parts["bitline"] == pytest.approx(0.2e-9, rel=1e-9)
-    assert parts["replica"] == pytest.approx(60e-15 * 0.6 / 120e-6, rel=1e-9)
+    assert model.REPLICA_STACKS == 1
+    assert parts["replica"] == pytest.approx(30e-15 * 0.6 / 60e-6, rel=1e-9)
     assert parts["margin"] == pytest.approx(0.3e-9 + 0.1e-9 - 0.2e-9, rel=1e-9)
     assert model.access_time(corner, 1.2) == pytest.approx(1.3e-9, rel=1e-9)
 
@@ -73,8 +74,8 @@ def test_required_current_known_answer():
     assert allowed == pytest.approx(0.4e-9, rel=1e-9)
     assert required == pytest.approx(30e-6, rel=1e-9)
     leaky = flat_corner(leak=np.full(4, 2e-6), keeper=np.full(4, 1e-6))
-    # the keeper slows the replica too: 2 x 60 - 1 uA on 60 fF
-    allowed = 60e-15 * 0.6 / 119e-6 + 0.1e-9
+    # the keeper slows the replica too: 60 - 1 uA on 30 fF
+    allowed = 30e-15 * 0.6 / 59e-6 + 0.1e-9
     assert model.required_current(leaky, 1.2)[0] == \
         pytest.approx(20e-15 * 0.6 / allowed + 3e-6, rel=1e-9)
 
@@ -83,13 +84,13 @@ def test_bit_error_known_answer():
     corner = flat_corner(cell_sigma=np.full(4, 0.1))
     cell = 0.1 * 60e-6
     trip = 20e-15 * 0.01 / 0.4e-9
-    replica = math.hypot(0.3e-9 * 0.1 / math.sqrt(2), 60e-15 * 0.01 / 120e-6)
+    replica = math.hypot(0.3e-9 * 0.1, 30e-15 * 0.01 / 60e-6)
     swing = 20e-15 * 0.6 / 0.4e-9 ** 2
     sigma = math.sqrt(cell ** 2 + trip ** 2 + (swing * replica) ** 2)
-    assert sigma == pytest.approx(6.2388e-6, rel=1e-4)
+    assert sigma == pytest.approx(6.4384e-6, rel=1e-4)
     assert model.current_sigma(corner, 1.2)[0] == pytest.approx(sigma, rel=1e-9)
     expected = 0.5 * math.erfc(30e-6 / (sigma * math.sqrt(2)))
-    assert expected == pytest.approx(7.6e-7, rel=0.05)
+    assert expected == pytest.approx(1.58e-6, rel=0.05)
     assert model.bit_error(corner, 1.2) == pytest.approx(expected, rel=1e-9)
 
 
@@ -102,8 +103,8 @@ def test_bit_error_half_at_zero_margin():
 
 
 def test_bit_error_grows_when_the_replica_is_faster():
-    slow = flat_corner(replica_capacitance=50e-15, cell_sigma=np.full(4, 0.1))
-    fast = flat_corner(replica_capacitance=40e-15, cell_sigma=np.full(4, 0.1))
+    slow = flat_corner(replica_capacitance=25e-15, cell_sigma=np.full(4, 0.1))
+    fast = flat_corner(replica_capacitance=20e-15, cell_sigma=np.full(4, 0.1))
     assert model.bit_error(fast, 1.2) > model.bit_error(slow, 1.2)
 
 

@@ -2,6 +2,7 @@
 
 module clads_core_model (
   input  logic [3:0] RA,
+  input  logic [3:0] RA_N,
   input  logic [1:0] CA,
   input  logic [3:0] WD,
   input  logic       PRE_B,
@@ -118,6 +119,8 @@ module clads_core_model (
         data = WD;
         if ($isunknown(address) || (is_write && $isunknown(data)))
           flag("unknown address or data at an access");
+        if (RA_N !== ~RA)
+          flag("RA_N is not the complement of RA at an access");
         // The first edge after a wake writes as any other, but its refresh and pulse, like a read,
         // need the clamps released. An access without a 1 ns VOK lead leaves the word or Q unknown.
         if (is_write) begin

@@ -10,19 +10,19 @@ module clads_seq_tb;
   logic       WEN = 1'b0;
   logic       SLEEP = 1'b1;
 
-  wire [3:0] RA, WD, Q;
+  wire [3:0] RA, RA_N, WD, Q;
   wire [1:0] CA;
   wire       PRE_B, WL_EN, WR_EN, RD_EN, SLP, READY, VOK;
 
   clads_seq dut (
     .CLK(CLK), .A(A), .D(D), .REN(REN), .WEN(WEN), .SLEEP(SLEEP),
-    .RA(RA), .CA(CA), .WD(WD), .PRE_B(PRE_B), .WL_EN(WL_EN), .WR_EN(WR_EN), .RD_EN(RD_EN),
-    .SLP(SLP), .READY(READY)
+    .RA(RA), .RA_N(RA_N), .CA(CA), .WD(WD), .PRE_B(PRE_B), .WL_EN(WL_EN), .WR_EN(WR_EN),
+    .RD_EN(RD_EN), .SLP(SLP), .READY(READY)
   );
 
   clads_core_model core (
-    .RA(RA), .CA(CA), .WD(WD), .PRE_B(PRE_B), .WL_EN(WL_EN), .WR_EN(WR_EN), .RD_EN(RD_EN),
-    .SLP(SLP), .Q(Q), .VOK(VOK)
+    .RA(RA), .RA_N(RA_N), .CA(CA), .WD(WD), .PRE_B(PRE_B), .WL_EN(WL_EN), .WR_EN(WR_EN),
+    .RD_EN(RD_EN), .SLP(SLP), .Q(Q), .VOK(VOK)
   );
 
   // SCOREBOARD

@@ -231,8 +231,7 @@ def periphery_deck(header, netlist, supply, trip, wake=False):
         start = 1 if bit in FALLING_BITS else 0
         level = "{supply}" if start else "0"
         other = "0" if start else "{supply}"
-        terms += [f"v(q{bit})={level}", f"v({core}.xsense.xbit{bit}.store)={level}",
-                  f"v({core}.xsense.xbit{bit}.store_n)={other}"]
+        terms += [f"v(q{bit})={level}", f"v({core}.xsense.xbit{bit}.q_n)={other}"]
     for bit in FALLING_BITS:
         terms += [f"v({core}.xread{bit}.q)=0", f"v({core}.xread{bit}.qb)={{supply}}"]
     text += "\n* INITIAL STATE\n.ic " + " ".join(terms) + "\n"
@@ -247,7 +246,7 @@ def periphery_deck(header, netlist, supply, trip, wake=False):
         f"t_row_vvss when v({core}.vvss{row})='0.2*supply' fall=1 td={edge:.1f}n",
         f"t_replica_trip when v({core}.replica_bl)={trip:.4f} fall=1 td={edge:.1f}n",
         f"t_replica_out when v({core}.xtiming.replica_out)={half} rise=1 td={edge:.1f}n",
-        f"t_capture when v({core}.capture)={half} rise=1 td={edge:.1f}n",
+        f"t_capture when v({core}.capture_n)={half} fall=1 td={edge:.1f}n",
     ]
     if wake:
         measures += [
@@ -294,8 +293,10 @@ def read_deck(header, netlist):
                          f"targ v(q{bit}) val='vdd/2' {edge}=1 td={start:.1f}n\n")
     measures += f".meas tran access_ns param='1e9*{gen_decks.nested('max', names)}'\n"
     stop = times[first + 2] + 7.0
+    # A 50 ps step limit: with 0.1 ns the run at ss stopped in the last read with "timestep too
+    # small", the ngspice stop of the pattern runs (design notes).
     text = gen_decks.deck("read bench", cycles, state, measures, gen_decks.pin_saves(),
-                          stop=stop)
+                          stop=stop, step=0.05)
     includes = (".include spice/clads_macro.sp\n.include spice/clads_core.sp\n"
                 ".include spice/clads_array.sp\n")
     if includes not in text:
