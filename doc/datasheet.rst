@@ -41,13 +41,13 @@ Block diagram
    | clads_seq: input registers, access clock gates, sleep        |
    | handshake (rtl/clads_seq.sv on sg13g2_stdcell)               |
    +----+-------------+----------------------+--------------------+--+
-        | RA CA WD    | PRE_B WL_EN WR_EN     | SLP
-        |             | RD_EN                 |
+        | RA RA_N     | PRE_B WL_EN WR_EN     | SLP
+        | CA WD       | RD_EN                 |
    +----v-------------v----------------------v-----------------------+
    | clads_core                                                      |
    |   clads_rows     NAND predecode, WL and VVSS drivers            |
    |   clads_array    16 x 16 10T cells                              |
-   |   clads_columns  BL precharge, write pull-down, WWLA/WWLB, mux  |
+   |   clads_columns  group precharge, write pull-down, WWLA/B, mux  |
    |   clads_sense    keeper node, skewed inverter, output latch     |
    |   clads_timing   replica read path, refresh and write timers    |
    |   clads_power    header VDD to VDDP, clamps, VOK detector       |
@@ -193,10 +193,12 @@ Clock and reset
 
 The two plots below are drawn by ``make waveforms`` (clads/waveforms.py) from the read and
 retention benches, which it runs through ``signoff sim`` at ss (1.08 V, -40 C, extracted array)
-into build/waveforms/. They were made on the circuit of 1350ace, and both runs printed the same
-figures as the CI run (read access 3.80 ns, retention excursion 4.35%). The read plot shows the
-read path of bit 3: the word line and VVSS of row 15, its BL, the sense node behind the mux, the
-replica BL and the capture pulse that clocks the output latches. The wake bench writes no raw
+into build/waveforms/. They were made on the circuit of 715b280, and both runs printed the same
+figures as the CI run of 715b280 (read access 3.66 ns, retention excursion 4.67%). The read plot
+shows the read path of bit 3: the word line and VVSS of row 15, its BL, the sense node behind the
+mux, the replica BL and the capture pulse (CAPTURE_N) that clocks the output latches. The BL of
+bit 3 sits at 0 V until the read of word 47 selects its column group, whose window precharges
+it before the word line rises. The wake bench writes no raw
 file, so the wake is drawn from the retention bench. It releases SLEEP 0.3 ns before a falling
 edge in the same way, writes on the first edge and reads on the second.
 
@@ -243,7 +245,7 @@ Operating conditions and corners
      - 125 C
      - typical
 
-Unless a row names another run, every figure below comes from the clean-clone CI run of 1350ace
+Unless a row names another run, every figure below comes from the clean-clone CI run of 715b280
 (``.ci/run``, which runs ``signoff run signoff/clads.toml``), with ngspice 45 and the kit's
 sg13_lv models. "Extracted" means the drawn array's C-only extraction (Magic) with the
 periphery on its schematic, estimated wire loads for its long lines (clads_wires) and the
@@ -268,71 +270,71 @@ Timing characteristics
      - source
    * - read access, CLK at 50% to the last Q at 50% (read.access_ns), ns
      - 4.0 at ss
-     - 2.27
-     - 3.80
-     - 3.76
-     - 1.60
-     - 3.00
-     - 1.96
+     - 2.13
+     - 3.66
+     - 3.58
+     - 1.52
+     - 2.82
+     - 1.87
      - extracted
    * - write time, addressed WL rise in the pulse to the flipped node within 10% of its rail
        (write.time_ns), ns
      - 1.5
      - 0.46
-     - 0.74
+     - 0.72
      - not run
-     - 0.35
-     - 0.57
+     - 0.34
+     - 0.56
      - 0.42
      - extracted
    * - addressed WL low ahead of the CLK fall, 4.5 ns high phase (write.phase_left_ns), ns
      -
-     - 1.58
-     - 0.17
+     - 1.48
+     - 0.014
      - not run
-     - 2.12
-     - 1.04
-     - 1.71
+     - 2.04
+     - 0.92
+     - 1.60
      - extracted
    * - gap between refresh and write word lines (write.ref_gap_ns), ns
      - 0.1
-     - 0.30
-     - 0.41
+     - 0.24
+     - 0.29
      - not run
-     - 0.26
-     - 0.33
-     - 0.31
+     - 0.21
+     - 0.22
+     - 0.25
      - extracted
    * - wake, SLEEP at 50% to the last Q at 50%, latest legal release (wake.release_ns), ns
      - 10
-     - 8.10
-     - 9.58
-     - 9.54
-     - 7.46
-     - 8.80
-     - 7.81
+     - 7.97
+     - 9.38
+     - 9.33
+     - 7.35
+     - 8.62
+     - 7.69
      - extracted
    * - VOK ahead of the first rising edge after release (wake.vok_margin_ns), ns
      - 1.0
      - 3.90
-     - 2.97
+     - 2.96
      - 3.39
-     - 4.54
+     - 4.56
      - 3.57
-     - 4.20
+     - 4.19
      - extracted
    * - VDDP when VOK releases the clamps (wake.vddp_release_pct), % of VDD
      - 85
-     - 99.68
+     - 99.67
+     - 99.72
+     - 99.51
+     - 99.46
      - 99.73
-     - 99.53
-     - 99.57
-     - 99.74
-     - 99.56
+     - 99.52
      - extracted
 
 The read access at ss misses the specification's 3.0 ns stretch row. Wake from the earliest
-legal release is the same run plus 9.5 ns, about 19.1 ns at ss.
+legal release is the same run plus 9.5 ns, about 18.9 ns at ss.
 
 Input timing is set by the sequencer's registers and clock gates. The setup, hold and release
 window below are the constraints of the sequencer's flow (flow/clads_seq.sdc): the sequencer is
@@ -373,18 +375,18 @@ turnaround and the write pulse leave at ss.
      - source
    * - worst setup or hold slack, slow library (flow.slack_slow_ns)
      - 0
-     - 0.1225 ns (setup 0.1225, hold 0.1353)
-     - routed, CI of 1350ace
+     - 0.0707 ns (setup 0.1026, hold 0.0707)
+     - routed, CI of 715b280
    * - worst setup or hold slack, fast library (flow.slack_fast_ns)
      - 0
-     - 0.1614 ns (setup 0.2373, hold 0.1614)
-     - routed, CI of 1350ace
+     - 0.1403 ns (setup 0.2255, hold 0.1403)
+     - routed, CI of 715b280
    * - violations after detailed routing (flow.route_violations)
      - 0
      - 0
-     - routed, CI of 1350ace
+     - routed, CI of 715b280
 
-The routed sequencer holds 65 cells (1,083 um2) on a 60.5 um by 64.3 um core. It is a view for
+The routed sequencer holds 71 cells (1,145 um2) on a 60.5 um by 64.3 um core. It is a view for
 timing: the flow buffers every port and drops the five output buffers of the synthesised
 netlist, which the macro benches simulate as it is.
 
@@ -404,48 +406,48 @@ Power characteristics
      - sf
      - fs
      - source
-   * - read energy, macro supply over three reads of the all-0 word 63, sequencer included
-       (read.energy_pj), pJ
+   * - read energy, macro supply over four reads alternating between the all-0 words 0 and 63,
+       sequencer included (read.energy_pj), pJ
      - 2 at tt
-     - 2.35
-     - 1.84
-     - 1.88
-     - 3.29
-     - 1.87
-     - 3.02
+     - 1.996
+     - 1.56
+     - 1.59
+     - 2.85
+     - 1.59
+     - 2.57
      - extracted
    * - write energy, macro supply over two writes of the far word that flip all four bits
        (1111 over 0000, then 0000), sequencer included (write.energy_pj), pJ
      -
-     - 4.59
-     - 3.48
+     - 4.17
+     - 3.16
      - not run
-     - 6.32
-     - 3.57
-     - 5.93
+     - 5.78
+     - 3.23
+     - 5.39
      - extracted
    * - sleep current, whole macro with CLK running at 100 MHz, mean over 50 to 100 ns
        (sleep.current_ua), uA
      - 25 at ff
-     - 4.83
-     - 4.32
+     - 4.85
+     - 4.35
      - not run
-     - 15.46
-     - 4.36
-     - 8.46
+     - 15.39
+     - 4.39
+     - 8.48
      - extracted
    * - VDDP in sleep, same interval (sleep.vddp_v), mV
      - 100
-     - 0.63
-     - 0.70
-     - not run
-     - 1.04
-     - 0.69
      - 0.78
+     - 0.92
+     - not run
+     - 1.13
+     - 0.88
+     - 0.95
      - extracted
 
-The specification holds read energy at tt only, where it misses the 2 pJ limit. The read bench
-reads the same word three times, so the address does not toggle.
+The specification holds read energy at tt only, where it meets the 2 pJ limit. The read bench
+reads words 0 and 63 in turn, so the address toggles.
 
 Reliability
 -----------
@@ -469,57 +471,57 @@ Reliability
      - not measured
      - not measured
      - not measured
-     - 5.32
+     - 5.28
      - extracted
    * - column half-select, writes of 1 and 0 back to back in one column
        (column.half_select_pct), %
      - 10
-     - 4.82
-     - 5.02
-     - 5.84
-     - 4.35
-     - 5.43
+     - 5.36
+     - 4.71
+     - 5.86
+     - 5.08
+     - 5.67
      - extracted
    * - the same with a 1 us clock-high phase (slowclk.half_select_pct), %
      - 10
      - not run
      - not run
-     - 5.57
+     - 5.60
      - not run
      - not run
      - extracted
    * - excursion over sleep, wake and a write on the first edge (retention.half_select_pct), %
      - 10
-     - 4.60
-     - 4.35
-     - 5.46
-     - 4.04
-     - 5.05
+     - 5.32
+     - 4.67
+     - 5.57
+     - 4.91
+     - 5.38
      - extracted
    * - VDDP in sleep before the release, retention bench (retention.vddp_asleep_v), mV
      -
-     - 1.34
-     - 2.00
      - 1.73
-     - 1.76
-     - 1.63
+     - 3.03
+     - 2.00
+     - 2.55
+     - 2.08
      - extracted
    * - slice write time, mean + 3 sigma of 30 samples (slice.write_time_ns), ns
      - 1.5
-     - 0.43
+     - 0.44
      - 0.69
      - 0.34
-     - 0.54
+     - 0.55
      - 0.40
      - schematic cells, extracted line loads
    * - slice replica margin over the real sense output, mean - 3 sigma of 30 samples
        (slice.replica_margin_ns), ns
      - 0
-     - 0.25
-     - 0.35
-     - 0.21
+     - 0.28
+     - 0.38
      - 0.24
-     - 0.24
+     - 0.26
+     - 0.30
      - schematic cells, extracted line loads
    * - write noise margin with the assist applied, mean - 3 sigma of 50 samples
        (wnm.margin_mv), mV
@@ -581,7 +583,7 @@ capture pulse, so the per-bit read error is the Gaussian tail of the cell curren
 requirement, with the sigma from 64 fixed-seed mismatch samples of cell current and sense trip.
 
 The model bench fits the model at each corner from its own block runs and runs the transistor
-read of the macro at the same corner. Figures of the clean-clone CI run of 1350ace:
+read of the macro at the same corner. Figures of the clean-clone CI run of 715b280:
 
 .. list-table::
    :header-rows: 1
@@ -595,27 +597,27 @@ read of the macro at the same corner. Figures of the clean-clone CI run of 1350a
      - fs
      - source
    * - model read access (model.access_ns), ns
-     - 2.24
-     - 3.71
-     - 3.66
-     - 1.62
-     - 2.93
-     - 1.98
+     - 2.13
+     - 3.55
+     - 3.47
+     - 1.52
+     - 2.78
+     - 1.87
      - model
    * - of which periphery, CLK to the replica VVSS at 20% (t_periphery_ns), ns
-     - 1.14
-     - 1.84
-     - 1.86
-     - 0.84
-     - 1.40
-     - 1.04
+     - 1.11
+     - 1.81
+     - 1.82
+     - 0.81
+     - 1.37
+     - 1.01
      - model
    * - of which worst real column through the trip (t_bitline_ns), ns
      - 0.19
      - 0.39
      - 0.33
-     - 0.11
-     - 0.33
+     - 0.12
+     - 0.34
      - 0.14
      - model
    * - cell read current (icell_ua), uA
@@ -635,55 +637,55 @@ read of the macro at the same corner. Figures of the clean-clone CI run of 1350a
      - 0.79
      - block run
    * - BL and sense-node capacitance (c_bl_ff), fF
-     - 25.4
-     - 25.7
      - 25.8
-     - 25.3
-     - 25.6
+     - 26.1
+     - 26.2
+     - 25.7
      - 26.0
+     - 26.4
      - extracted array and block run
    * - transistor read access (model.transistor_access_ns), ns
-     - 2.28
-     - 3.80
-     - 3.76
-     - 1.60
-     - 2.97
-     - 1.96
+     - 2.17
+     - 3.59
+     - 3.54
+     - 1.55
+     - 2.83
+     - 1.90
      - extracted
    * - model against the transistors (model.access_error_pct), %, limit 15
-     - 1.83
-     - 2.31
-     - 2.68
-     - 1.56
-     - 1.40
-     - 1.08
+     - 1.91
+     - 1.28
+     - 1.85
+     - 2.28
+     - 1.59
+     - 1.64
      - model bench
    * - per-bit read error at the corner's supply, log10
-     - -99.9
-     - -44.4
-     - -69.4
-     - -172.6
-     - -46.0
-     - -163.6
+     - -115.7
+     - -48.1
+     - -78.6
+     - -218.7
+     - -49.6
+     - -206.0
      - model
 
 The model agrees with the transistor read within 15% at every corner, as the specification
 requires. At ss 125 C the per-bit read error stays below 1e-6 down to 0.70 V, the lowest supply
-that the block runs cover (7e-12 there), so the lowest supply with an error below 1e-6 is at
+that the block runs cover (4.5e-12 there), so the lowest supply with an error below 1e-6 is at
 most 0.70 V against the 0.9 V stretch row. The cold corners cross 1e-6 inside the covered range,
-at 0.737 V (ss -40 C) and 0.727 V (sf -40 C) (``make records``, see below).
+at 0.731 V (ss -40 C) and 0.724 V (sf -40 C) (model bench, CI of 715b280).
 
 The records below come from ``make records`` (tb/model/records.py), which runs the model bench
 through ``signoff sim`` at the five corners and at ss 27 C, ss 125 C, tt -40 C and tt 125 C,
 and writes doc/model_access.csv, doc/model_ber.csv and doc/model_wake.csv with the two plots
-(tb/model/plot.py). On 1350ace it took 33 minutes, four runs at a time beside a sign-off run, and
-wrote the committed tables and plots again byte for byte. The transistor points are the model bench's own reads at the
+(tb/model/plot.py). On 715b280 it took 49.7 minutes, two runs at a time beside the CI run, and
+wrote the tables and plots again. The transistor points are the model bench's own reads at the
 five corners and at ss 125 C. The wake table gives the access of a read that starts a given
-time after the release, at tt and ss. At ss VDDP is 0.57 V 1 ns after the release, below the
+time after the release, at tt and ss. At ss VDDP is 0.55 V 1 ns after the release, below the
 range of the block runs, so the table gives no access there; a read starting 1.5 ns after the
-release takes 4.69 ns, one starting after 2 ns 3.83 ns, and from 3 ns on the access is within
-0.01 ns of its settled 3.71 ns. At tt a read starting 1 ns after the release takes 2.68 ns
-against 2.24 ns settled. The model leaves out the VOK clamps and READY, which hold
+release takes 4.78 ns, one starting after 2 ns 3.71 ns, and from 3 ns on the access is within
+0.01 ns of its settled 3.55 ns. At tt a read starting 1 ns after the release takes 2.66 ns
+against 2.13 ns settled. The model leaves out the VOK clamps and READY, which hold
 the first read back until VDDP has settled, so the macro's own wake is the wake bench's figure.
 
 .. image:: model_access.png
@@ -697,19 +699,16 @@ Not met or not shown
 
 - Function over the full pattern at every corner: not shown. ngspice 45 stops the pattern runs
   on the extracted array with "timestep too small" after a Newton iterate turns into NaN on a
-  long step. ss stops at 17.3 ns (in the power-up release), ff at 691.3 ns, sf at 692.2 ns, tt
-  pattern 0 at 1,191.8 ns (53rd read) and tt pattern 1 at 711.7 ns (5th read). Only fs runs
-  through, with 256 of 256 bits. tt pattern 0 read back 256 of 256 bits in ``signoff sim`` of
+  long step. ss stops at 1,293.0 ns (63rd read), ff at 691.3 ns (3rd read), sf at 842.5 ns
+  (18th read), tt pattern 0 at 761.7 ns (10th read) and tt pattern 1 at 671.7 ns (1st read).
+  Only fs runs through, with 256 of 256 bits. tt pattern 0 read back 256 of 256 bits in ``signoff sim`` of
   fa4cc25 (KLU, and again with trtol = 3) and on Sparse 1.3 on 7f37381, which also stopped tt
   pattern 1 at 741.7 ns and ss at 17.3 ns. The stop follows the step history and not a state of
   the circuit (design notes, "Pattern runs stopping: a Newton iterate that turns into NaN").
 - Half-select excursion over the full pattern at ss, ff and sf: not measured, for the same
   reason. The column, write, slow-clock and retention benches cover half-selected cells at
   every corner.
-- Read energy at tt: 2.35 pJ against 2 pJ. A nominal cell discharges its BL fully before the
-  replica event, and the energy on reads alternating between two all-0 words, with its split
-  per block, has not been run.
-- Read access stretch row at ss: 3.80 ns against 3.0 ns.
+- Read access stretch row at ss: 3.66 ns against 3.0 ns.
 - Sleep current and retention at ss 125 C and at the crossings: not run.
 - Model Vmin at ss 125 C: bounded, not found. The per-bit read error is below 1e-6 at 0.70 V,
   the lowest supply that the model's block runs cover.

@@ -405,6 +405,20 @@ The circuit fault that moves the model
    the model's access at tt went from 2.24 to 2.73 ns and the transistor read from 2.28 to
    2.74 ns.
 
+Model's transistor read repeats the column group
+   The model bench's short transistor read (words 63, 47, 63, all in column group 3) never
+   selects a new column group, so it does not see the precharge window lift a BL from 0 V: it
+   reads in 3.59 ns at ss -40 C where the read bench, whose read of word 47 follows one of
+   word 0, takes 3.66 ns (CI run of 715b280). The model's agreement row compares it with its own
+   read, 1.3% at ss; its access figures are for a read in the last group read.
+
+Model's transistor read stopped at ss
+   After the read access and energy changes the model bench's short transistor read at ss
+   -40 C stopped at 53.0 ns, in its last read, with "timestep too small", the ngspice stop of
+   the pattern runs. With a 50 ps step limit in that deck (0.1 ns before) it ran through at
+   every corner, with the model within 1.3% (ss) to 2.3% (ff) of it (``signoff sim`` of the
+   model bench at the five corners, on the commit that made the change).
+
 Read access and read energy
 ---------------------------
 
@@ -461,8 +475,9 @@ Read access margin at the slow corner
    with the slice (10 samples) after each step: after the half-size replica it was 0.14 ns (ff),
    0.22 ns (sf) and 0.33 ns (ss) at mean - 3 sigma, against 0.21, 0.24 and 0.35 ns before, and
    the group precharge, whose window overlaps the start of the read current, brought it back to
-   0.22 ns at ff. The changes for read energy gave back 0.26 ns, so the read access at ss is
-   3.66 ns against the 3.5 ns aimed at; without the group precharge it would be 3.40 ns at
+   0.22 ns at ff. In the CI run of 715b280 (30 samples at each corner) it is 0.24 ns (ff),
+   0.26 ns (sf), 0.28 ns (tt), 0.30 ns (fs) and 0.38 ns (ss). The changes for read energy gave back 0.21 ns in all, so the read access at ss
+   is 3.66 ns at -40 C and 3.58 ns at 125 C (CI run of 715b280) against the 3.5 ns aimed at; without the group precharge it would be 3.40 ns at
    0.34 pJ more a read. The project's read_access_budget row holds it at 3.7 ns, keeping 0.3 ns of
    the specification's 4.0 ns for the drawn periphery's lines.
 
@@ -484,7 +499,8 @@ Read energy on alternating words
    that moves in a read was counted from the netlists (gates at 1.33 fF/um NMOS and 1.24 fF/um
    PMOS, junctions at 0.55 to 0.90 fF/um, from single-device ngspice runs at tt, plus the wire
    estimates and the extracted array lines), with and without the Miller charge of a switching
-   gate:
+   gate. In the table the first column is the split deck on the circuit of f03aeae, the second
+   the count of the same circuit, the last ``make energy-split`` on 715b280.
 
    .. list-table:: Read energy at tt, pJ a read, extracted array
       :header-rows: 1
@@ -539,15 +555,20 @@ Read energy on alternating words
      stays still in reads: 0.029 pJ.
    - A break-before-make VVSS pull-up (its own gate, off before the slow pull-down gate rises):
      no saving, 0.007 pJ in the rows against 0.009 pJ more in the timing block, since the VVSS
-     excess is the read stacks' refill. It was kept for 40 ps of access at tt.
+     excess is the read stacks' refill. It was kept for 40 ps of access at tt. Between the
+     two gates VVSS floats for about 0.1 ns, so the rising WL lifts it about 0.1 V above VDD
+     through their 5.3 fF of coupling, and the falling WL takes it about 0.15 V below ground
+     (the read plot in the datasheet, ss -40 C). Neither reaches a storage node, since the read
+     stack only touches the BL; the column bench's half-select excursion at ff stayed at 5.7%.
    - Precharge of the selected column group only. A read precharges its group's four BLs and
      the sense nodes in a window from EN_D until a copy of the replica row select falls, and
      the LOW predecoders and the replica decode take EN_D two stages later so that the window
      can lift a BL from 0 V; the unselected groups' BLs stay discharged. The refresh still
      precharges every group. A first form without the two stages saved 0.47 pJ but left the BL
      at 0.69 V when VVSS fell at ff, so a stored 1 read as 0 in every slice sample: the skewed
-     inverter trips near VDD - |Vtp|. With the two stages the BL is at 1.08 V (ss) to 1.30 V (ff)
-     when VVSS falls, and the cut saves 0.34 pJ for 0.18 ns of read access at ss.
+     inverter trips near VDD less the PMOS threshold. With the two stages the BL is at 1.08 V (ss) to 1.30 V (ff)
+     when VVSS falls, and the cut saves 0.34 pJ for 0.18 ns of read access at ss (0.24 ns on
+     top of the half-size replica).
    - One replica stack on half the replica BL load (one and a half array columns): 0.052 pJ.
      The replica margin at ff stayed at 0.23 ns (slice, 10 samples).
    - PRE_B and RD_EN from sg13g2_buf_1 in place of sg13g2_buf_2: 0.011 pJ.
@@ -557,9 +578,13 @@ Read energy on alternating words
    - The group precharge gates at two thirds of their first size, which lightens the
      PRECHARGE line: 0.034 pJ, with the BL still at VDD when VVSS falls at ff.
 
-   The macro now takes 1.996 pJ a read at tt on this traffic (``make energy-split``, and the
-   read bench at tt), 4 fJ inside the limit. The Q pin as the latch node, taken for read access,
-   costs about 0.05 pJ in the latch clock, and the group precharge 0.18 ns of read access at ss.
+   The macro now takes 1.996 pJ a read at tt on this traffic (``make energy-split`` on 715b280,
+   and the read bench at tt in the CI run of the same commit), 4 fJ inside the limit. That
+   margin is thin: the periphery's lines are still estimates, and its drawn lines can take it.
+   The Q pin as the latch node, taken for read access, costs about 0.05 pJ in the latch clock.
+   One margin shrank without a row to hold it: with the 4.5 ns minimum high phase the addressed
+   WL of a write is now down only 0.014 ns before the clock falls at ss (0.17 ns before these
+   changes; write bench, CI run of 715b280), since the predecoders take EN_D two stages later.
 
 Open points
 -----------

@@ -17,13 +17,14 @@ The cell and its write assist follow Sinha and Islam, "Low-power half-select fre
  | clads_seq (rtl/clads_seq.sv, synthesised to sg13g2_stdcell)           |
  | input registers, clock gates, sleep handshake                         |
  +--+---------------+------------------+--------------------------+------+
-    | RA, CA, WD    | WL_EN WR_EN RD_EN PRE_B                      | SLP
+    | RA, RA_N, CA, | WL_EN WR_EN RD_EN PRE_B                      | SLP
+    | WD            |                                              |
  +--v---------------v------------------v--------------------------v------+
  | clads_core                                                            |
  |  clads_rows     predecode, WL and VVSS drivers, refresh and stop      |
  |  clads_timing   replica read path, refresh and write-pulse timers     |
  |  clads_array    16 x 16 10T cells, column p = 4 b + c                 |
- |  clads_columns  precharge, write pull-down, WWLA/WWLB drivers, mux    |
+ |  clads_columns  group precharge, write pull-down, WWLA/WWLB, mux      |
  |  clads_sense    keeper, skewed inverter, latch clocked by the replica |
  |  clads_power    header VDD -> VDDP, clamps, VOK detector              |
  |  clads_wires    estimated periphery wire loads                        |
@@ -82,55 +83,55 @@ periphery on its schematic and estimated wire loads for the periphery's long lin
 (clads_wires), through the macro pins with the synthesised sequencer in the run. The slice
 bench uses the schematic cells with the extracted line loads. The sign-off's table calls these
 rows "met on the schematic" because the periphery has no layout yet. Figures come from ngspice 45
-with the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run of 1350ace
-(`.ci/run`, empty HOME, exit 0 in 71 minutes: pytest 141 passed, clads SIGNOFF OPEN with 30 of
-35 spec items passed and every failing item on the pending list, clads_array SIGNOFF PASS),
-unless a row names another run. Every figure that the CI run of f3259bc printed came out the
-same in this run, the circuit being the same.
+with the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run of 715b280
+(`.ci/run`, empty HOME, exit 0 in 80 minutes: pytest 144 passed, clads SIGNOFF OPEN with 32 of
+36 spec items passed and every failing item on the pending list, clads_array SIGNOFF PASS),
+unless a row names another run.
 
 Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.32 V 125 C.
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not shown in CI: pattern 0 stops at 1,191.8 ns (the 53rd read) and pattern 1 at 711.7 ns with "timestep too small" (pending, design notes); pattern 0 read back 256 of 256 on fa4cc25 (`signoff sim`, KLU, and again with trtol = 3) | extracted, CI of 1350ace |
-| function at every corner, pattern 0 | 256 of 256 | 256 at fs; ss stops at 17.3 ns (power-up release), ff at 691.3 ns, sf at 692.2 ns (pending) | extracted, CI of 1350ace |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.32% at fs; not measured where the run stops | extracted, CI of 1350ace |
-| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.80 ns at ss -40 C, 3.76 ns at ss 125 C (stretch missed); 3.00 sf, 2.27 tt, 1.96 fs, 1.60 ff | extracted, CI of 1350ace |
-| write time, the addressed WL's rise in the write pulse to the flipped node within 10% of its rail, 4.5 ns high phase | at most 1.5 ns | 0.74 ns (ss), 0.57 (sf), 0.46 (tt), 0.42 (fs), 0.35 (ff) | extracted, CI of 1350ace |
-| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of 1350ace |
-| sleep release to first correct read data, released 0.3 ns before the falling edge | at most 10 ns | 9.58 ns (ss), 9.54 at ss 125 C; 8.80 sf, 8.10 tt, 7.81 fs, 7.46 ff | extracted, CI of 1350ace |
-| sleep current, whole macro, CLK running | at most 25 uA | 15.5 uA (ff); 8.5 fs, 4.8 tt, 4.4 sf, 4.3 ss | extracted, CI of 1350ace |
-| read energy, the all-0 row 15 read three times, sequencer included | at most 2 pJ | 2.35 pJ at tt (missed); 1.84 ss, 1.88 ss 125 C, 1.87 sf, 3.02 fs, 3.29 ff | extracted, CI of 1350ace |
-| model read access against the transistor read, each corner | at most 15% | 1.83% tt, 2.31% ss, 2.68% ss 125 C, 1.40% sf, 1.08% fs, 1.56% ff | model bench: model fitted to block runs, transistor read on the extracted array; CI of 1350ace |
-| lowest supply with a per-bit read error below 1e-6, ss 125 C (stretch) | at most 0.9 V | 0.70 V, the lowest supply the model covers (error 4e-70 at 1.08 V); the cold corners cross at 0.737 V (ss) and 0.727 V (sf) | model, CI of 1350ace |
-| sequencer after the stock OpenROAD flow: worst setup or hold slack at the slow and fast libraries with a 5% derate, violations after routing | at least 0, 0, 0 | 0.1225 ns (slow, setup), 0.1614 ns (fast, hold), 0 | routed sequencer (OpenROAD, OpenSTA on its RC extraction), CI of 1350ace |
-| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 (2,400 release cases) | RTL, CI of 1350ace |
+| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not shown in CI: pattern 0 stops at 761.7 ns (the 10th read) and pattern 1 at 671.7 ns (the 1st read) with "timestep too small" (pending, design notes); pattern 0 read back 256 of 256 on fa4cc25 (`signoff sim`, KLU, and again with trtol = 3) | extracted, CI of 715b280 |
+| function at every corner, pattern 0 | 256 of 256 | 256 at fs; ss stops at 1,293.0 ns (63rd read), ff at 691.3 ns, sf at 842.5 ns (pending) | extracted, CI of 715b280 |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.28% at fs; not measured where the run stops | extracted, CI of 715b280 |
+| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.66 ns at ss -40 C, 3.58 ns at ss 125 C (stretch missed); 2.82 sf, 2.13 tt, 1.87 fs, 1.52 ff | extracted, CI of 715b280 |
+| write time, the addressed WL's rise in the write pulse to the flipped node within 10% of its rail, 4.5 ns high phase | at most 1.5 ns | 0.72 ns (ss), 0.56 (sf), 0.46 (tt), 0.42 (fs), 0.34 (ff) | extracted, CI of 715b280 |
+| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of 715b280 |
+| sleep release to first correct read data, released 0.3 ns before the falling edge | at most 10 ns | 9.38 ns (ss), 9.33 at ss 125 C; 8.62 sf, 7.97 tt, 7.69 fs, 7.35 ff | extracted, CI of 715b280 |
+| sleep current, whole macro, CLK running | at most 25 uA | 15.4 uA (ff); 8.5 fs, 4.9 tt, 4.4 sf, 4.3 ss | extracted, CI of 715b280 |
+| read energy, reads alternating between words 0 and 63, both rows all 0, sequencer included | at most 2 pJ | 1.996 pJ at tt (met); 1.56 ss, 1.59 ss 125 C, 1.59 sf, 2.57 fs, 2.85 ff | extracted, CI of 715b280 |
+| model read access against the transistor read, each corner | at most 15% | 1.91% tt, 1.28% ss, 1.85% ss 125 C, 1.59% sf, 1.64% fs, 2.28% ff | model bench: model fitted to block runs, transistor read on the extracted array; CI of 715b280 |
+| lowest supply with a per-bit read error below 1e-6, ss 125 C (stretch) | at most 0.9 V | 0.70 V, the lowest supply the model covers (error 3e-79 at 1.08 V); the cold corners cross at 0.731 V (ss) and 0.724 V (sf) | model, CI of 715b280 |
+| sequencer after the stock OpenROAD flow: worst setup or hold slack at the slow and fast libraries with a 5% derate, violations after routing | at least 0, 0, 0 | 0.0707 ns (slow, hold), 0.1403 ns (fast, hold), 0 | routed sequencer (OpenROAD, OpenSTA on its RC extraction), CI of 715b280 |
+| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 (2,400 release cases) | RTL, CI of 715b280 |
 
 Every WL rises for the X refresh at the start of a write and falls when the refresh ends; the
 addressed WL rises again with WWLA or WWLB, and the write time is counted from that rise. With
-the 4.5 ns minimum high phase the addressed WL is down 0.17 ns before the clock falls at ss,
-1.04 ns at sf and 1.58 ns at tt (write bench, write.phase_left_ns). Wake is given from the latest
+the 4.5 ns minimum high phase the addressed WL is down 0.014 ns before the clock falls at ss,
+0.92 ns at sf and 1.48 ns at tt (write bench, write.phase_left_ns). Wake is given from the latest
 legal release, 0.3 ns before the falling edge that precedes the read edge. A release as early
 as 0.2 ns after the previous falling edge waits for the same edge, 9.5 ns later, so wake from
-the earliest legal release is about 19.1 ns at ss (the same run plus 9.5 ns).
+the earliest legal release is about 18.9 ns at ss (the same run plus 9.5 ns).
 
 The project's own rows:
 
 | row | bound | figure | source, run |
 |---|---|---|---|
-| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of 1350ace |
-| write energy, two writes of the far word that flip all four bits, sequencer included | | 4.59 pJ a write at tt; 3.48 ss, 3.57 sf, 5.93 fs, 6.32 ff | extracted, CI of 1350ace |
-| gap between refresh and write word lines | at least 0.1 ns | 0.26 ns worst (ff) | extracted, CI of 1350ace |
-| column half-select, writes of 1 and 0 back to back | at most 10% | 5.84% worst (ff), no wrong bit at any corner | extracted, CI of 1350ace |
-| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 5.57%, 0 (ff) | extracted, CI of 1350ace |
-| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, CI of 1350ace |
-| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 2.97 ns (ss) and 99.53% worst | extracted, CI of 1350ace |
-| storage cells lost, wrong reads after wake, excursion with a write on the first edge | 0, 0, 10% | 0, 0, 5.46% worst (ff) | extracted, CI of 1350ace |
-| slice, 30 fixed-seed samples at each corner: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; write time 0.69 ns (ss), 0.54 (sf), 0.43 (tt), 0.40 (fs), 0.34 (ff); replica margin 0.21 ns (ff), 0.24 (fs, sf), 0.25 (tt), 0.35 (ss) | schematic cells, extracted line loads; CI of 1350ace |
+| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of 715b280 |
+| write energy, two writes of the far word that flip all four bits, sequencer included | | 4.17 pJ a write at tt; 3.16 ss, 3.23 sf, 5.39 fs, 5.78 ff | extracted, CI of 715b280 |
+| gap between refresh and write word lines | at least 0.1 ns | 0.21 ns worst (ff) | extracted, CI of 715b280 |
+| column half-select, writes of 1 and 0 back to back | at most 10% | 5.86% worst (ff), no wrong bit at any corner | extracted, CI of 715b280 |
+| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 5.60%, 0 (ff) | extracted, CI of 715b280 |
+| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, CI of 715b280 |
+| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 2.96 ns (ss) and 99.46% worst | extracted, CI of 715b280 |
+| storage cells lost, wrong reads after wake, excursion with a write on the first edge | 0, 0, 10% | 0, 0, 5.57% worst (ff) | extracted, CI of 715b280 |
+| slice, 30 fixed-seed samples at each corner: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; write time 0.69 ns (ss), 0.55 (sf), 0.44 (tt), 0.40 (fs), 0.34 (ff); replica margin 0.24 ns (ff), 0.26 (sf), 0.28 (tt), 0.30 (fs), 0.38 (ss) | schematic cells, extracted line loads; CI of 715b280 |
+| read access budget, CLK to valid data with 0.3 ns kept for the drawn periphery's lines, ss at both temperatures | at most 3.7 ns | 3.66 ns at -40 C, 3.58 ns at 125 C | extracted, CI of 715b280 |
 
 The drawn array (signoff/clads_array.toml): zero DRC errors, LVS match, and a far-cell write
 time of 0.22 ns (ff) to 0.49 ns (ss) against 1.5 ns on its extraction alone, timed from the WL's
-rise in its write pulse (CI of 1350ace, SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array
+rise in its write pulse (CI of 715b280, SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array
 48.0 um by 78.4 um (4,320 um2 with its ring), and layout/rules.py finds every N+ area within
 2.9 um of a substrate tie. The extracted lines are at most: BL 15.6 fF, WL 18.9 fF, VVSS
 12.9 fF, WWLA 21.8 fF, WWLB 19.6 fF.
@@ -144,33 +145,34 @@ stops.
 The model's records (`make records`, outside CI) give access against supply from 0.8 to
 1.32 V at the five corners and at ss 27 C, ss 125 C, tt -40 C and tt 125 C, the per-bit read
 error against supply at ss 125 C and the access against time since wake (doc/model_*.csv and
-the plots in the datasheet). On 1350ace the target took 33 minutes on four cores and wrote the
-committed tables and plots again byte for byte. The access at 0.8 V reaches 13.4 ns at ss
--40 C, and at ss 125 C the read error stays below 1e-6 down to 0.70 V, the lowest supply the
+the plots in the datasheet). On 715b280 the target took 49.7 minutes, two runs at a time
+beside the CI run, and wrote the tables and plots again. The access at 0.8 V reaches 13.03 ns
+at ss -40 C, and at ss 125 C the read error stays below 1e-6 down to 0.70 V, the lowest supply the
 block runs cover.
 
 The crossings of the supply, temperature and process ranges (`make crossings`, outside CI) are
 recorded in doc/crossings.rst. The last run, on 472a37f, ended with SIGNOFF PASS (wake on the
 extracted array, cell and slice on the schematic).
 
-Run times (CI of 1350ace, eight runs sharing the machine, with a `make records` run at a lower
-priority beside them for most of it): the pattern runs took 38 to 39 minutes to their stops at
-ff, sf and tt pattern 1, 59 minutes to the tt pattern 0 stop and 62 minutes at fs, which
-finished; ss stopped after 2 minutes. A model bench run took 8 to 11 minutes, a read run 4 to 6,
-a write run 5 to 7, a column or retention run 4 to 5, a wake run about 2, a slice sample 0.5 to
-0.8 (150 samples, 97 minutes of CPU), the flow 1.1 minutes, the planted faults 4 minutes, and
-the array's sign-off about 10. The whole CI run took 71 minutes against a 30-minute aim.
+Run times (CI of 715b280, eight runs sharing the machine, with a `make records` run beside them
+for 50 minutes of it): the pattern runs took 37 to 40 minutes to their stops at tt pattern 1, ff
+and tt pattern 0, 46 minutes to the sf stop, 67 minutes to the ss stop and 61 minutes at fs,
+which finished. A model bench run took 9 to 13 minutes, a read run 5 to 8,
+a write run about 4, a column or retention run 4 to 6, a wake run about 2, a slice sample 0.6 to
+1.0 (150 samples, 108 minutes of CPU), the flow 1.2 minutes, the planted faults 4 minutes, and
+the array's sign-off about 9. The whole CI run took 80 minutes against a 30-minute aim.
 
-`signoff run --release` on 1350ace, both configurations side by side on a clean clone, with a
-`make records` run beside them for the first half hour:
+`signoff run --release` on 1350ace (not rerun on 715b280), both configurations side by side
+on a clean clone, with a `make records` run beside them for the first half hour:
 
 | configuration | last line | time |
 |---|---|---|
 | signoff/clads_array.toml | `SIGNOFF PASS clads_array: 6 passed; not applicable: lef, rebuilt, goals` | 12 minutes |
 | signoff/clads.toml | `SIGNOFF FAIL clads (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | 69 minutes |
 
-The release run of the macro failed on the five spec items that the pending list holds open
-(the four pattern rows and read energy), with 30 of 35 passed and the same figures as the CI run.
+The release run of the macro failed on the five spec items that the pending list held open
+(the four pattern rows and read energy), with 30 of 35 passed and the same figures as the CI run
+of 1350ace.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -192,6 +194,7 @@ make pattern-sparse   # the pattern on Sparse 1.3 at tt and ss, outside CI
 make flow       # the sequencer through OpenROAD-flow-scripts, slow and fast corners
 make records    # the model over supply, temperature and time since wake, tables and plots in doc/
 make waveforms  # the datasheet's read and wake plots
+make energy-split   # the read energy of each block at tt, outside CI
 make test       # build, pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -202,7 +205,7 @@ layout/clads_array.py and measures LU.b and the wide-metal spacing rules on it w
 layout/rules.py; `make plot` draws doc/clads_array.png. `make decks` types out the generated
 netlists and benches again: `spice/gen_array.py` writes `spice/clads_array.sp` and
 `spice/clads_wires.sp`, `tb/gen_decks.py` the whole-macro decks `tb/*.sp` with their schedules
-`tb/*.schedule.json`, and `tb/gen_slice.py` the slice bench. Every other netlist is
+`tb/*.schedule.json` and the split deck `tb/read_split.sp`, and `tb/gen_slice.py` the slice bench. Every other netlist is
 hand-written.
 
 | folder | content |
@@ -216,5 +219,5 @@ hand-written.
 | clads/ | Python measurements (storage-node and pin checks, cell margins), the access and bit-error model, the waveform plots |
 | tests/ | pytest cases, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| crossings/, sparse/ | configurations run outside CI: the crossings of the ranges, the pattern on Sparse 1.3 |
+| crossings/, sparse/, split/ | configurations run outside CI: the crossings of the ranges, the pattern on Sparse 1.3, the read energy split by block |
 | doc/ | datasheet, design review, design notes, crossings, the model's tables and the plots |
