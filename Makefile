@@ -62,11 +62,12 @@ pending:
 	@cat signoff/pending
 
 # The read energy of each block at tt, on the read bench's traffic with a zero-volt source in each
-# block's supply taps, outside CI (about eight minutes on one core).
+# block's supply taps, outside CI (about ten minutes on one core).
 energy-split: seq gds
 	signoff sim split/clads_energy_split.toml read_split --corner tt --out build/energy_split
 
-# The crossings of the supply, temperature and process ranges, outside CI (about an hour on two cores).
+# The crossings of the supply, temperature and process ranges, outside CI (about an hour on two cores
+# before the vok bench, which adds about 30 minutes of CPU).
 crossings: seq gds
 	signoff run crossings/clads_crossings.toml -j 2
 

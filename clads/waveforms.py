@@ -29,7 +29,7 @@ PLOTS = [
         "title": "Read at ss, 1.08 V, -40 C, read bench on the extracted array "
                  "(clads/waveforms.py)\n"
                  "word 47 (1111) after word 0 (0000), then word 63 (0000), all four Q alike",
-        "window_ns": (75.0, 110.0),
+        "window_ns": (55.0, 90.0),
         "panels": [
             [("CLK", "v(clk)")],
             [("WL15", "v(xmacro.xcore.wl15)"), ("VVSS15", "v(xmacro.xcore.vvss15)")],

@@ -3,10 +3,11 @@ Crossings of the operating ranges
 
 CI holds the macro at five corners, each with process, supply and temperature moving together.
 The specification also asks for each block's shortest bench at the crossings of its ranges,
-once and outside CI. The last run is on the present circuit, with the kit's sg13_lv models,
-the synthesised sequencer netlist of the committed RTL and the drawn array's C-only extraction in
-the wake bench; the cell and the slice are schematic, the slice with the extracted line loads.
-Every row was met and no run failed or timed out.
+once and outside CI. The runs use the kit's sg13_lv models, the synthesised sequencer netlist
+of the committed RTL and the drawn array's C-only extraction in the wake bench; the cell, the
+slice and the power block are schematic, the slice and the power block with the extracted line
+loads. Every row run was met and no run failed or timed out. The last whole run predates the
+present VOK detector, whose rows were run alone (see Runs).
 
 Crossings
 ---------
@@ -47,6 +48,16 @@ runs it, and ``make crossings`` runs it whole.
      - 1.32 V
      - 125 C
      - wcs
+   * - fs_cold_low
+     - fs
+     - 1.08 V
+     - -40 C
+     - typical
+   * - tt_high
+     - tt
+     - 1.32 V
+     - 27 C
+     - typical
 
 The macro contains no HBT, so the HBT corner follows the transistors. The only kit resistors and
 capacitors in the macro are in the power block (the rhigh dividers of the VOK detector and the
@@ -57,11 +68,12 @@ Each block is represented by its shortest bench:
 - cell: ``wnm``, the write and hold transfer curves of one cell, 50 fixed-seed mismatch samples
 - slice: ``slice``, one column with its row, column, sense and timing blocks, 10 fixed-seed
   mismatch samples as in CI
-- power and wake: ``wake``, the whole macro from its pins, one nominal run. No bench of the power
-  block alone exists, so the wake bench stands in for it.
+- power: ``vok``, the power block alone with the array's line loads, 30 fixed-seed mismatch
+  samples as in CI
+- wake: ``wake``, the whole macro from its pins, one nominal run
 
-The rows are the specification's write margin and wake rows and the project's slice, VOK margin
-and VOK level rows, with the same limits as in CI. Here they hold at every crossing.
+The rows are the specification's write margin and wake rows and the project's slice, VOK
+margin, VOK level and vok rows, with the same limits as in CI. Here they hold at every crossing.
 
 Runs
 ----
@@ -72,6 +84,12 @@ its own word-line rise, READY from the sampling edge, and the slice with kit flo
 clock gates. Its spec check took 1,786 s on two cores with a CI run sharing the machine and
 ended with SIGNOFF PASS. Earlier runs on older circuits (37302ae and before) also passed every
 row; they are not repeated here.
+
+The vok rows at all seven crossings, and the wake bench at fs_cold_low and tt_high, come from
+``signoff sim crossings/clads_crossings.toml vok --corner NAME`` (and ``wake``) on 816a491, with
+the present VOK detector. The configuration has not been run whole since the detector changed,
+so the other figures at the first five crossings predate it, and the cell and slice were not run
+at fs_cold_low and tt_high.
 
 Results
 -------
@@ -133,6 +151,69 @@ samples.
      - 7.46 ns
      - 4.36 ns
      - 99.7%
+   * - fs_cold_low
+     - not run
+     - not run
+     - not run
+     - not run
+     - 8.63 ns
+     - 3.41 ns
+     - 98.5%
+   * - tt_high
+     - not run
+     - not run
+     - not run
+     - not run
+     - 7.57 ns
+     - 4.36 ns
+     - 98.6%
+
+The power block under mismatch (vok bench, 30 fixed seeds at each crossing, schematic block with
+the extracted array's line loads on the clamped lines) never missed VOK and always tripped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trip point, lowest to highest (85% to 95% of VDD)
+     - Trip sigma, % of VDD
+     - SLP to VOK, worst (at most 4.0 ns)
+     - Block current awake, worst (at most 2 uA)
+   * - ss_cold_low
+     - 90.14% to 92.48%
+     - 0.61
+     - 2.38 ns
+     - 0.011 uA
+   * - ss_cold_high
+     - 89.90% to 91.91%
+     - 0.54
+     - 1.54 ns
+     - 0.010 uA
+   * - ff_hot_low
+     - 89.30% to 91.82%
+     - 0.63
+     - 1.59 ns
+     - 0.51 uA
+   * - ss_passives_bcs
+     - 90.17% to 92.51%
+     - 0.60
+     - 2.27 ns
+     - 0.011 uA
+   * - ff_passives_wcs
+     - 88.88% to 91.02%
+     - 0.55
+     - 1.24 ns
+     - 0.62 uA
+   * - fs_cold_low
+     - 90.50% to 92.97%
+     - 0.65
+     - 2.16 ns
+     - 0.013 uA
+   * - tt_high
+     - 89.65% to 91.72%
+     - 0.54
+     - 1.35 ns
+     - 0.021 uA
 
 Observations
 ------------

@@ -174,6 +174,11 @@ Sleep and wake
    rising edge takes reads and writes. VOK leads that edge by at least 1 ns, so the read and the
    write refresh of the first edge both find the array's lines free.
 
+   VOK rises once VDDP passes about 90% of VDD. The detector compares 2/3 of VDDP with 3/5 of
+   VDD, and under the kit's mismatch models its trip point lies between 88.9% and 92.5% of VDD
+   over 30 fixed seeds at each corner (vok bench, schematic power block). Once set, VOK holds
+   until the next sleep, and the detector is switched off.
+
 Release window
    SLEEP may fall at any time except from 0.3 ns before to 0.2 ns after a falling edge of CLK. A
    release at least 0.3 ns before a falling edge raises READY at that edge. A release earlier in
@@ -245,7 +250,7 @@ Operating conditions and corners
      - 125 C
      - typical
 
-Unless a row names another run, every figure below comes from the clean-clone CI run of 715b280
+Unless a row names another run, every figure below comes from the clean-clone CI run of b7f2fed
 (``.ci/run``, which runs ``signoff run signoff/clads.toml``), with ngspice 45 and the kit's
 sg13_lv models. "Extracted" means the drawn array's C-only extraction (Magic) with the
 periphery on its schematic, estimated wire loads for its long lines (clads_wires) and the
@@ -270,68 +275,98 @@ Timing characteristics
      - source
    * - read access, CLK at 50% to the last Q at 50% (read.access_ns), ns
      - 4.0 at ss
-     - 2.13
+     - 2.16
      - 3.66
-     - 3.58
-     - 1.52
-     - 2.82
-     - 1.87
-     - extracted
+     - 3.55
+     - 1.51
+     - 2.83
+     - 1.85
+     - extracted, ``signoff sim`` of 1ce72eb
    * - write time, addressed WL rise in the pulse to the flipped node within 10% of its rail
        (write.time_ns), ns
      - 1.5
      - 0.46
      - 0.72
      - not run
-     - 0.34
+     - 0.35
      - 0.56
      - 0.42
      - extracted
    * - addressed WL low ahead of the CLK fall, 4.5 ns high phase (write.phase_left_ns), ns
      -
-     - 1.48
-     - 0.014
+     - 1.49
+     - 0.023
      - not run
-     - 2.04
-     - 0.92
-     - 1.60
+     - 2.05
+     - 0.94
+     - 1.61
      - extracted
    * - gap between refresh and write word lines (write.ref_gap_ns), ns
      - 0.1
-     - 0.24
-     - 0.29
-     - not run
-     - 0.21
-     - 0.22
      - 0.25
+     - 0.28
+     - not run
+     - 0.22
+     - 0.23
+     - 0.26
      - extracted
    * - wake, SLEEP at 50% to the last Q at 50%, latest legal release (wake.release_ns), ns
      - 10
-     - 7.97
-     - 9.38
-     - 9.33
-     - 7.35
+     - 7.96
+     - 9.37
+     - 9.32
+     - 7.34
      - 8.62
      - 7.69
      - extracted
    * - VOK ahead of the first rising edge after release (wake.vok_margin_ns), ns
      - 1.0
-     - 3.90
-     - 2.96
-     - 3.39
-     - 4.56
-     - 3.57
-     - 4.19
+     - 4.09
+     - 3.14
+     - 3.14
+     - 4.57
+     - 3.83
+     - 4.18
      - extracted
    * - VDDP when VOK releases the clamps (wake.vddp_release_pct), % of VDD
      - 85
-     - 99.67
-     - 99.72
-     - 99.51
-     - 99.46
-     - 99.73
-     - 99.52
+     - 98.46
+     - 98.66
+     - 97.77
+     - 97.91
+     - 98.74
+     - 97.93
      - extracted
+   * - VOK trip point, VDDP forced from 80% to 100% of VDD, lowest to highest of 30 fixed-seed
+       mismatch samples (vok.trip_pct), % of VDD
+     - 85 to 95
+     - 89.80 to 92.03
+     - 90.14 to 92.48
+     - not run
+     - 88.93 to 91.05
+     - 89.94 to 92.28
+     - 89.30 to 91.45
+     - schematic power block
+   * - SLP falling to VOK rising, VDDP collapsed at the start, worst of the same samples
+       (vok.release_ns), ns
+     - 4.0
+     - 1.58
+     - 2.38
+     - not run
+     - 1.16
+     - 1.77
+     - 1.54
+     - schematic power block
+   * - power block supply current awake, VOK latched, worst of the same samples
+       (vok.awake_ua), uA
+     - 2
+     - 0.018
+     - 0.011
+     - not run
+     - 0.62
+     - 0.011
+     - 0.21
+     - schematic power block
 
 The read access at ss misses the specification's 3.0 ns stretch row. Wake from the earliest
 legal release is the same run plus 9.5 ns, about 18.9 ns at ss.
@@ -376,15 +411,15 @@ turnaround and the write pulse leave at ss.
    * - worst setup or hold slack, slow library (flow.slack_slow_ns)
      - 0
      - 0.0707 ns (setup 0.1026, hold 0.0707)
-     - routed, CI of 715b280
+     - routed, CI of b7f2fed
    * - worst setup or hold slack, fast library (flow.slack_fast_ns)
      - 0
      - 0.1403 ns (setup 0.2255, hold 0.1403)
-     - routed, CI of 715b280
+     - routed, CI of b7f2fed
    * - violations after detailed routing (flow.route_violations)
      - 0
      - 0
-     - routed, CI of 715b280
+     - routed, CI of b7f2fed
 
 The routed sequencer holds 71 cells (1,145 um2) on a 60.5 um by 64.3 um core. It is a view for
 timing: the flow buffers every port and drops the five output buffers of the synthesised
@@ -406,48 +441,61 @@ Power characteristics
      - sf
      - fs
      - source
-   * - read energy, macro supply over four reads alternating between the all-0 words 0 and 63,
-       sequencer included (read.energy_pj), pJ
+   * - read energy, macro supply over a read of word 63 and one of word 0, each from its input
+       change, rows 0 and 15 all 0, no Q pin moving, sequencer included
+       (read.energy_static_pj), pJ
      - 2 at tt
-     - 1.996
+     - 1.922
+     - 1.50
+     - 1.53
+     - 2.75
+     - 1.53
+     - 2.48
+     - extracted, ``signoff sim`` of 1ce72eb
+   * - read energy, the same two reads after 1111 is written into word 63, every Q pin moving
+       (read.energy_moving_pj), pJ
+     - 2 at tt
+     - 1.958
+     - 1.52
      - 1.56
-     - 1.59
-     - 2.85
-     - 1.59
-     - 2.57
-     - extracted
+     - 2.80
+     - 1.55
+     - 2.52
+     - extracted, ``signoff sim`` of 1ce72eb
    * - write energy, macro supply over two writes of the far word that flip all four bits
        (1111 over 0000, then 0000), sequencer included (write.energy_pj), pJ
      -
-     - 4.17
-     - 3.16
+     - 4.13
+     - 3.12
      - not run
-     - 5.78
-     - 3.23
-     - 5.39
+     - 5.72
+     - 3.20
+     - 5.34
      - extracted
-   * - sleep current, whole macro with CLK running at 100 MHz, mean over 50 to 100 ns
-       (sleep.current_ua), uA
+   * - sleep current, whole macro with CLK running at 100 MHz, mean over 50 to 100 ns of a
+       run that starts in sleep (sleep.current_ua), uA
      - 25 at ff
      - 4.85
      - 4.35
      - not run
-     - 15.39
-     - 4.39
-     - 8.48
+     - 14.24
+     - 4.40
+     - 7.83
      - extracted
    * - VDDP in sleep, same interval (sleep.vddp_v), mV
      - 100
      - 0.78
-     - 0.92
+     - 0.91
      - not run
      - 1.13
      - 0.88
-     - 0.95
+     - 0.94
      - extracted
 
-The specification holds read energy at tt only, where it meets the 2 pJ limit. The read bench
-reads words 0 and 63 in turn, so the address toggles.
+The specification holds read energy at tt only. The read bench reads words 0 and 63 in turn, so
+the address toggles, first with rows 0 and 15 all 0, where no Q pin moves, then with 1111
+written into word 63, so every Q pin moves on every read. read.energy_pj is the larger of the
+two, and both meet the 2 pJ limit at tt.
 
 Reliability
 -----------
@@ -469,59 +517,59 @@ Reliability
      - 10
      - 4.65 (1)
      - not measured
+     - 5.48
      - not measured
-     - not measured
-     - 5.28
+     - 5.35
      - extracted
    * - column half-select, writes of 1 and 0 back to back in one column
        (column.half_select_pct), %
      - 10
-     - 5.36
-     - 4.71
-     - 5.86
+     - 5.55
+     - 4.93
+     - 5.84
      - 5.08
-     - 5.67
+     - 5.68
      - extracted
    * - the same with a 1 us clock-high phase (slowclk.half_select_pct), %
      - 10
      - not run
      - not run
-     - 5.60
+     - 5.78
      - not run
      - not run
      - extracted
    * - excursion over sleep, wake and a write on the first edge (retention.half_select_pct), %
      - 10
-     - 5.32
-     - 4.67
-     - 5.57
-     - 4.91
-     - 5.38
+     - 5.36
+     - 4.71
+     - 5.52
+     - 4.98
+     - 5.44
      - extracted
    * - VDDP in sleep before the release, retention bench (retention.vddp_asleep_v), mV
      -
-     - 1.73
-     - 3.03
-     - 2.00
-     - 2.55
-     - 2.08
+     - 1.72
+     - 3.07
+     - 2.02
+     - 2.54
+     - 2.06
      - extracted
    * - slice write time, mean + 3 sigma of 30 samples (slice.write_time_ns), ns
      - 1.5
      - 0.44
-     - 0.69
+     - 0.70
      - 0.34
      - 0.55
-     - 0.40
+     - 0.41
      - schematic cells, extracted line loads
    * - slice replica margin over the real sense output, mean - 3 sigma of 30 samples
        (slice.replica_margin_ns), ns
      - 0
-     - 0.28
      - 0.38
-     - 0.24
-     - 0.26
-     - 0.30
+     - 0.54
+     - 0.29
+     - 0.36
+     - 0.37
      - schematic cells, extracted line loads
    * - write noise margin with the assist applied, mean - 3 sigma of 50 samples
        (wnm.margin_mv), mV
@@ -546,7 +594,7 @@ No run showed a wrong bit. The following count 0 at every corner they ran:
 - the retention bench, all 256 storage nodes after sleep and wake, and the reads after it
 - the slice, in all 150 samples
 
-The fs pattern read back 256 of 256 bits and flipped all 256 cells.
+The ff and fs patterns read back 256 of 256 bits and flipped all 256 cells.
 
 The mismatch runs use fixed seeds. The slice is one column of 16 cells with its precharge,
 write pull-down, WWLA/WWLB drivers, mux, sense bit, output latch and replica path, its
@@ -583,7 +631,7 @@ capture pulse, so the per-bit read error is the Gaussian tail of the cell curren
 requirement, with the sigma from 64 fixed-seed mismatch samples of cell current and sense trip.
 
 The model bench fits the model at each corner from its own block runs and runs the transistor
-read of the macro at the same corner. Figures of the clean-clone CI run of 715b280:
+read of the macro at the same corner. Figures of the clean-clone CI run of b7f2fed:
 
 .. list-table::
    :header-rows: 1
@@ -597,12 +645,12 @@ read of the macro at the same corner. Figures of the clean-clone CI run of 715b2
      - fs
      - source
    * - model read access (model.access_ns), ns
-     - 2.13
-     - 3.55
-     - 3.47
-     - 1.52
-     - 2.78
-     - 1.87
+     - 2.15
+     - 3.60
+     - 3.52
+     - 1.54
+     - 2.83
+     - 1.89
      - model
    * - of which periphery, CLK to the replica VVSS at 20% (t_periphery_ns), ns
      - 1.11
@@ -613,20 +661,20 @@ read of the macro at the same corner. Figures of the clean-clone CI run of 715b2
      - 1.01
      - model
    * - of which worst real column through the trip (t_bitline_ns), ns
-     - 0.19
-     - 0.39
-     - 0.33
-     - 0.12
-     - 0.34
-     - 0.14
+     - 0.21
+     - 0.44
+     - 0.37
+     - 0.13
+     - 0.38
+     - 0.16
      - model
    * - cell read current (icell_ua), uA
-     - 75.9
-     - 41.3
-     - 40.6
-     - 104.4
-     - 46.3
-     - 97.4
+     - 68.6
+     - 37.4
+     - 36.8
+     - 93.9
+     - 41.9
+     - 87.9
      - block run
    * - sense trip (trip_v), V
      - 0.64
@@ -645,35 +693,35 @@ read of the macro at the same corner. Figures of the clean-clone CI run of 715b2
      - 26.4
      - extracted array and block run
    * - transistor read access (model.transistor_access_ns), ns
-     - 2.17
-     - 3.59
-     - 3.54
+     - 2.16
+     - 3.58
+     - 3.53
      - 1.55
-     - 2.83
+     - 2.82
      - 1.90
      - extracted
    * - model against the transistors (model.access_error_pct), %, limit 15
-     - 1.91
-     - 1.28
-     - 1.85
-     - 2.28
-     - 1.59
-     - 1.64
+     - 0.53
+     - 0.67
+     - 0.38
+     - 0.79
+     - 0.51
+     - 0.78
      - model bench
    * - per-bit read error at the corner's supply, log10
-     - -115.7
-     - -48.1
-     - -78.6
-     - -218.7
-     - -49.6
-     - -206.0
+     - -101.8
+     - -42.4
+     - -69.3
+     - -192.8
+     - -43.6
+     - -182.3
      - model
 
 The model agrees with the transistor read within 15% at every corner, as the specification
 requires. At ss 125 C the per-bit read error stays below 1e-6 down to 0.70 V, the lowest supply
-that the block runs cover (4.5e-12 there), so the lowest supply with an error below 1e-6 is at
+that the block runs cover, so the lowest supply with an error below 1e-6 is at
 most 0.70 V against the 0.9 V stretch row. The cold corners cross 1e-6 inside the covered range,
-at 0.731 V (ss -40 C) and 0.724 V (sf -40 C) (model bench, CI of 715b280).
+at 0.746 V (ss -40 C) and 0.739 V (sf -40 C) (model bench, CI of b7f2fed).
 
 The records below come from ``make records`` (tb/model/records.py), which runs the model bench
 through ``signoff sim`` at the five corners and at ss 27 C, ss 125 C, tt -40 C and tt 125 C,
@@ -699,13 +747,13 @@ Not met or not shown
 
 - Function over the full pattern at every corner: not shown. ngspice 45 stops the pattern runs
   on the extracted array with "timestep too small" after a Newton iterate turns into NaN on a
-  long step. ss stops at 1,293.0 ns (63rd read), ff at 691.3 ns (3rd read), sf at 842.5 ns
-  (18th read), tt pattern 0 at 761.7 ns (10th read) and tt pattern 1 at 671.7 ns (1st read).
-  Only fs runs through, with 256 of 256 bits. tt pattern 0 read back 256 of 256 bits in ``signoff sim`` of
+  long step. ss stops at 1,183.1 ns (52nd read), sf at 912.4 ns (25th read), tt pattern 0 at
+  731.8 ns (7th read) and tt pattern 1 at 691.8 ns (3rd read). ff and fs run through, with
+  256 of 256 bits. tt pattern 0 read back 256 of 256 bits in ``signoff sim`` of
   fa4cc25 (KLU, and again with trtol = 3) and on Sparse 1.3 on 7f37381, which also stopped tt
   pattern 1 at 741.7 ns and ss at 17.3 ns. The stop follows the step history and not a state of
   the circuit (design notes, "Pattern runs stopping: a Newton iterate that turns into NaN").
-- Half-select excursion over the full pattern at ss, ff and sf: not measured, for the same
+- Half-select excursion over the full pattern at ss, sf and tt: not measured, for the same
   reason. The column, write, slow-clock and retention benches cover half-selected cells at
   every corner.
 - Read access stretch row at ss: 3.66 ns against 3.0 ns.

@@ -41,6 +41,46 @@ VOK late
    about 3.3 ns late. Shorter units (l = 1.5 um) bring VOK 1.1 to 2.4 ns after SLP falls. The
    divider starts high, so the detector can be late but never early.
 
+VOK detector stuck under mismatch
+   The detector compared VDDP/3 with 0.3 VDD on a PMOS pair of 1 um2, through rhigh units of
+   0.5 um by 1.5 um (5.7% sigma each, in an ngspice run of one unit over 40 seeds at tt). Once
+   VDDP was up it kept only 3.3% of VDD between its inputs. No bench ran the power block under
+   mismatch, so the margin went unseen. The vok bench (the power block alone, 30 fixed seeds at
+   each corner, ``signoff sim`` on 02cd9d2) gave a trip sigma of 4.6% to 5.2% of VDD: seeds 2
+   and 28 never raised VOK at any corner, the trip point spread from 80.3% to 98.8% of VDD, and
+   SLP to VOK took up to 7.17 ns at ss. With VOK low the clamps stay on, and every access
+   fights them.
+
+   The detector now compares 2/3 of VDDP with 3/5 of VDD on an NMOS pair of 4 um by 1 um, so
+   the pair's offset reaches VDDP multiplied by 1.5 in place of 3. A first cut with 3 um by
+   9 um units (4.2 kOhm) held the trip sigma to 0.56% at tt but took 3.1 ns from SLP to VOK at
+   ss. As VDDP rose, the comparator's tail followed vp and held vn near 0.77 V through the
+   pair's gate capacitance, so the VDD divider stalled. Lower resistance at the same or larger
+   area settles it sooner: units of 4 um by 6 um gave 2.62 ns at ss, and the units are now
+   8 um by 6 um (1.0 kOhm, about 0.7% sigma). A pair of 4 um by 2 um with a mirror of 4 um by
+   1 um was tried as well and dropped, because it was slower (3.53 ns at ss) and tripped higher
+   (93.2% at fs).
+
+   The bench's trip run first stepped at 1 ns and stopped with "timestep too small" as VOK rose
+   (seed 67 at ss, and seed 24 at tt on the old detector without ``rshunt``). With
+   ``rshunt = 1e12`` it ran at 0.2 ns, and it now steps at 2 ns (CI run over its two hours,
+   below): all 150 samples ran through, with the same trip points.
+
+Detector current while awake
+   The CI run of f6ba936 read 3.03 pJ a read at tt, against 1.996 pJ before the new detector.
+   Disabled and awake, both taps float up to the supply, so the NMOS pair conducted from the
+   mirror through the tail into XNR, which holds the comparator's output low: 86.6 uA at tt.
+   In sleep VDDP is collapsed and the pair is off, so the sleep bench did not show it. A PMOS
+   switch now feeds the mirror and opens with the detector, and the vok bench prints the
+   block's supply current once VOK is latched, held to 2 uA by a project row: 0.011 uA (ss) to
+   0.62 uA (ff). The read energy at tt is 1.9962 pJ again (``signoff sim`` on 816a491).
+
+   On 816a491 (``signoff sim``, 30 seeds) the trip point lies between 88.93% (ff) and 92.48%
+   (ss) of VDD at the five corners, with a sigma of 0.54% to 0.61%, and SLP to VOK takes at
+   most 2.38 ns (ss). 200 seeds at ss give 89.54% to 93.00% (sigma 0.60%). The trip sits about
+   1% above the 90% ratio at ss and tt; a 1 um PMOS in the inverter after the comparator, which
+   moves its threshold nearer the comparator's balanced output, took 0.1% to 0.6% off it.
+
 VVSS still low when the refresh began
    At ss the row just read still had VVSS at 4% of VDD when REF raised every word line. The
    refresh word lines now rise through a six-stage delay, and the VVSS return was made faster
@@ -131,7 +171,7 @@ BL fully discharged on every read
    from the refresh alone.
 
 Read energy over its limit
-   The read bench at tt (worst data, three reads of the all-0 row 15) drew 2.57 pJ a read. With
+   The read bench at tt (three reads of the all-0 row 15) drew 2.57 pJ a read. With
    a zero-volt source in each block's supply the split was: sequencer 0.52 pJ, row block 0.50
    (VDDP) and 0.22 (VDD, the VVSS pull-ups), timing block 0.42 and 0.16, column block 0.18 and
    0.40 (the BL precharge), sense 0.17, array leakage nil. Two changes followed: the VVSS hold
@@ -297,6 +337,40 @@ Macro benches slower on the extracted array
    from the transient operating point it converges, and the read deck at tt (as ``signoff sim``
    wrote it, run by ngspice twice side by side) took 4.6 minutes against 9.2, with access and energy the same to the last printed digit (also
    at ss and sf, and the wake figures at ss). Every macro deck now uses KLU.
+
+CI run over its two hours
+   The CI run of 816a491 did not end within the 120 minutes that CI is given. The machine it
+   ran on is slower than the one behind the figures of 715b280: a slice sample took 62 s of CPU
+   alone against about 35 s, and 150 ns of the pattern deck at tt took 615 s, so the pattern
+   runs that read all 256 bits (ff and fs) took 89 and 88 minutes. Eight slice samples run side by
+   side took 64 to 73 s each, so the machine's eight cores are whole ones and the run is bound by
+   the work, not by their sharing. Three cuts that leave every figure where it was:
+
+   - The vok bench's trip run steps at 2 ns in place of 0.2 ns: 4.7 s of CPU a sample against
+     12.7 s, with the trip points of all 150 samples within 0.001% of VDD of the 0.2 ns run.
+   - The array's write bench on KLU: 92 s of CPU at tt against 322 s on Sparse 1.3, with the
+     same iterations and the same write time to six digits.
+   - The model bench's periphery decks on KLU: 122 s against 146 s at tt and 1.0 V, every time
+     the same to six digits.
+
+   Tried on a copy of the pattern deck cut to 150 ns at tt, and dropped: abstol = 1e-10 with or
+   without vntol = 1e-5 (2% fewer iterations) and itl4 = 40 (no change), so the time steps are
+   set by truncation error, not by Newton failures; a 100 ps print step (no change, on the
+   slice); behavioural sources in place of the PWL inputs, to drop their breakpoints (the slice
+   stalled in its operating point). Trapezoidal integration took 14% less CPU on the pattern
+   deck and 16% less on the slice, but with a third fewer points the clock's interpolated
+   crossing moved by 23 ps and the slice's replica margin by 12 ps, so the waveforms come out
+   coarser than the rows are read at; the benches stay on Gear.
+
+   The read errors and glitches at ss now come from the read access rows' runs at -40 C and
+   125 C, which the plain ss point repeated. With these cuts the CI run of 8c41e34 still took
+   130 minutes: its runs hold the eight cores for about 970 minutes, 463 of them in the six
+   pattern runs (96 minutes for ff alone) and 185 in the 150 slice samples, and the planted
+   faults take 7.3 minutes after the rest. The CI run of b7f2fed took 122.5 minutes: about
+   890 core-minutes of spec runs in 111 minutes, then 11.1 minutes of planted faults, whose
+   replica fault runs the read bench at ss on two cores while six stay idle. Its read bench
+   then ran 180 ns, now 140 ns (read energy with every Q pin moving, below). What is left to cut
+   is the mismatch and pattern coverage itself, or the machine. Not resolved (pending ci_time).
 
 Pattern runs stopping at the first read with KLU
    In the CI run of b5dcf43 (extracted array, KLU, 1 ns step limit) five of the six pattern runs
@@ -488,8 +562,9 @@ Planted replica fault no longer failing the access row
    to 48 fF.
 
 Read energy on alternating words
-   The read bench now reads words 0 and 63 in turn, both rows all 0, so every read discharges
-   all sixteen BLs and every address bit toggles, and takes the energy over four such reads.
+   The read bench was changed to read words 0 and 63 in turn, both rows all 0, so every read
+   discharged all sixteen BLs and every address bit toggles, and to take the energy over four
+   such reads.
    On the circuit as landed this gave 2.567 pJ a read at tt against 2.35 pJ on one repeated
    word. ``make energy-split`` runs the same traffic with a zero-volt source in each block's VDD
    and VDDP taps (tb/read_split.sp, typed out by tb/gen_decks.py from the macro and core
@@ -578,13 +653,79 @@ Read energy on alternating words
    - The group precharge gates at two thirds of their first size, which lightens the
      PRECHARGE line: 0.034 pJ, with the BL still at VDD when VVSS falls at ff.
 
-   The macro now takes 1.996 pJ a read at tt on this traffic (``make energy-split`` on 715b280,
-   and the read bench at tt in the CI run of the same commit), 4 fJ inside the limit. That
-   margin is thin: the periphery's lines are still estimates, and its drawn lines can take it.
+   After these cuts the macro took 1.996 pJ a read at tt on this traffic (``make energy-split``
+   on 715b280, and the read bench at tt in the CI run of the same commit), 4 fJ inside the
+   limit, with no Q pin moving (next note).
    The Q pin as the latch node, taken for read access, costs about 0.05 pJ in the latch clock.
    One margin shrank without a row to hold it: with the 4.5 ns minimum high phase the addressed
    WL of a write is now down only 0.014 ns before the clock falls at ss (0.17 ns before these
    changes; write bench, CI run of 715b280), since the predecoders take EN_D two stages later.
+
+Read energy with every Q pin moving
+   The reads of the all-0 rows 0 and 15 never move a Q pin, so the 2 pJ row was met only on
+   traffic without output switching, by 4 fJ. The read bench now writes 1111 into word 63 after
+   its first alternation and then alternates between words 0 and 63 again, so each read of the
+   second alternation moves all four Q pins into their loads, and read.energy_pj is the larger
+   of the two windows. Over four reads in each window (a 180 ns bench), at tt the second
+   traffic took 2.035 pJ a read against 1.996 pJ on the first (read bench, ``signoff sim`` at
+   tt). The split put the difference in the sense block,
+   0.267 pJ against 0.207 pJ for the Q pins and their latches, less 0.015 pJ in the columns,
+   since a group that reads 1111 keeps its BLs high.
+
+   Three changes were tried, each timed with the read bench at tt and at ss -40 C (``signoff
+   sim``, extracted array):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - read energy at tt, Q still, pJ
+        - read energy at tt, Q moving, pJ
+        - read access at ss -40 C, ns
+      * - before
+        - 1.996
+        - 2.035
+        - 3.663
+      * - the rows' VVSS pull-down at half (12 um) and its gate driver at 1 um
+        - 1.955
+        - 1.992
+        - 3.648
+      * - the group precharge gates on PRECHARGE at half (2 um PMOS, 1.2 um NMOS) and the
+          PRECHARGE driver at 3 um
+        - 1.963
+        - 2.000
+        - 3.637
+      * - both
+        - 1.920
+        - 1.955
+        - 3.656
+
+   The VVSS pull-down was sized for sixteen read currents at about 50 mV, but since only the
+   selected group is precharged a read after a read carries four, and its VVSS still stays
+   under 50 mV at tt and ff. Only the first read after a refresh, which precharges every group,
+   carries sixteen, and there the real row is now slower against the replica, whose VVSS part
+   keeps 1.5 um a current. The write bench (a read right after each write) and the slice (a
+   read after a write, under mismatch) cover that case. The group precharge gates sit on
+   PRECHARGE in all four groups although only the selected group's PCH moves, so smaller gates
+   cut the charge of a line that toggles on every read. Both changes are kept: 1.955 pJ at tt
+   on the reads that move every Q pin, 45 fJ inside the limit, which leaves room for the
+   sequencer's cell parasitics. Read access moved by -7 ps at ss -40 C, -32 ps at ss 125 C,
+   +19 ps at tt, +22 ps at sf and -12 ps at ff, with no wrong bit and no glitch at any corner.
+   The write bench at ss and ff, the column bench at ff, the retention and wake benches at ss
+   and the slice at ff, sf and ss (10 samples each) were run on the change before it went in
+   (``signoff sim``).
+
+   The CI run of b7f2fed, with the 180 ns bench, took 122.5 minutes, 11.1 of them for the
+   planted faults after the rest, where the replica fault runs the read bench at ss at both
+   temperatures. Each window now holds one read of word 63 and one of word 0, each counted from
+   its own input change, and the bench runs 140 ns. The first period after a change of traffic
+   draws a few fJ more than the second, so the one-period count is the stricter one: 1.922 pJ
+   with the Q pins still and 1.958 pJ with every Q pin moving at tt (``signoff sim`` of 1ce72eb).
+   A read of 1111 leaves its group's BLs high, so the second window's reads of word 63 find them
+   charged. Alternating words 3 and 63 instead, one group, makes every read of 1111 recharge
+   them from 0 and still moves every Q pin, but the column address then holds: 1.740 pJ at tt
+   (the read bench of 1ce72eb with that change, ``signoff sim`` at tt, not kept). The traffic
+   that toggles every address bit stays the larger.
 
 Open points
 -----------

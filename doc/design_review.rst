@@ -189,13 +189,14 @@ Third round
        ``slice.write_time_ns`` mean + 3 sigma. The known-answer test passes; the slice gives a write time, from the WL's rise in the write pulse, of 0.34 ns (ff) to 0.69 ns (ss) at mean + 3 sigma over 30 samples (CI of 715b280).
    * - C3
      - serious
-     - The read bench discharged 6 of 16 BLs. On worst data the core alone takes about 1.74 pJ at
-       tt and the sequencer adds 0.3 to 0.5 pJ.
+     - The read bench discharged 6 of 16 BLs. With every BL discharging the core alone takes about
+       1.74 pJ at tt and the sequencer adds 0.3 to 0.5 pJ.
      - The replica ends the read's word line, address and data registers are clocked only on an
-       access, and energy is measured on worst data from the macro supply.
-     - ``read.energy_pj`` at tt, rows 0 and 15 all 0 so every BL discharges, sequencer included.
-       Met: 1.996 pJ at tt on reads alternating between words 0 and 63 (CI of 715b280, E4 of
-       the fourth round). Before that it was missed: 2.57 pJ at tt in the CI run of 42aa13d, because a nominal cell still discharges its BL fully before the replica event. With the VVSS hold from the refresh only and the replica's VVSS part cut to an eighth of a row, 2.28 pJ on the schematic array (``signoff sim`` of 37302ae) and 2.35 pJ on the extracted one (CI of f3259bc), with three attempts recorded.
+       access, and energy is measured from the macro supply, on reads that leave the Q pins
+       still and on reads that move every Q pin.
+     - ``read.energy_pj`` at tt, the larger of two traffics between words 0 and 63 (rows 0 and 15
+       all 0, then word 63 holding 1111), sequencer included. Met on the first alone: 1.996 pJ
+       at tt (CI of 715b280, E4 of the fourth round); both traffics are G2 of the fifth round. Before that it was missed: 2.57 pJ at tt in the CI run of 42aa13d, because a nominal cell still discharges its BL fully before the replica event. With the VVSS hold from the refresh only and the replica's VVSS part cut to an eighth of a row, 2.28 pJ on the schematic array (``signoff sim`` of 37302ae) and 2.35 pJ on the extracted one (CI of f3259bc), with three attempts recorded.
    * - C4
      - serious
      - The refresh before a write needed WEN 2.5 ns before its edge.
@@ -329,7 +330,7 @@ access and the run time.
        block, so crowbar is small; the twelve unread BLs took 0.39 pJ. After the cuts
        1.996 pJ at tt in the CI run of 715b280 (read bench, extracted array) and in
        ``make energy-split`` on the same commit: met, by 4 fJ. The other corners take 1.56 pJ
-       (ss), 1.59 (sf), 2.57 (fs) and 2.85 (ff).
+       (ss), 1.59 (sf), 2.57 (fs) and 2.85 (ff). That traffic leaves every Q pin still (G2).
    * - E5
      - critical
      - With KLU the pattern runs on the extracted array stop with "timestep too small" in the
@@ -382,3 +383,29 @@ access and the run time.
        61 minutes, 150 slice samples 108 minutes of CPU), with the model and flow benches
        (six model runs 66 minutes of CPU, the flow 1.2
        minutes). Met against 90 minutes; the specification's 30-minute aim is missed (pending).
+
+Later findings
+--------------
+
+A bench of the power block under the kit's mismatch models found the fault below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run, and status
+   * - G1
+     - critical
+     - VOK never rose for 2 of 30 seeds: trip sigma 5% of VDD, margin 3.3%.
+     - 2/3 VDDP against 3/5 VDD, NMOS pair, larger rhigh units.
+     - ``vok`` rows, 30 seeds, five corners: met (CI of 8c41e34).
+   * - G2
+     - serious
+     - Reads moving every Q pin took 2.035 pJ at tt.
+     - VVSS pull-down sized for four currents, smaller group precharge gates.
+     - ``read_energy_moving``; read.energy_pj the larger traffic: 1.958 pJ at tt (``signoff
+       sim`` of 1ce72eb).

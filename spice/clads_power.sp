@@ -23,34 +23,35 @@ XND VDDP off VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; defines the collapsed rai
 XCD VDDP VSS cap_cmim w=26u l=26u                     ; 1 pF, holds VDDP through the refresh of all word lines
 
 * VOK DETECTOR
-* Unit rhigh resistors set the trip ratio: VDDP/3 against 0.3 VDD, so VOK trips at 0.9 VDD.
-* The bottom switches carry three times the current on the VDDP side and are three times wider.
-* Both dividers are gated off in sleep and once VOK is latched, so the detector draws no static current.
-XRP1 VDDP dp1 VSS rhigh w=0.5u l=1.5u
-XRP2 dp1 vp VSS rhigh w=0.5u l=1.5u
-XRP3 vp dps VSS rhigh w=0.5u l=1.5u
-XNPS dps en VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XRD1 VDD dd1 VSS rhigh w=0.5u l=1.5u
-XRD2 dd1 dd2 VSS rhigh w=0.5u l=1.5u
-XRD3 dd2 dd3 VSS rhigh w=0.5u l=1.5u
-XRD4 dd3 dd4 VSS rhigh w=0.5u l=1.5u
-XRD5 dd4 dd5 VSS rhigh w=0.5u l=1.5u
-XRD6 dd5 dd6 VSS rhigh w=0.5u l=1.5u
-XRD7 dd6 vn VSS rhigh w=0.5u l=1.5u
-XRD8 vn dd8 VSS rhigh w=0.5u l=1.5u
-XRD9 dd8 dd9 VSS rhigh w=0.5u l=1.5u
-XRD10 dd9 dds VSS rhigh w=0.5u l=1.5u
-XNDS dds en VSS VSS sg13_lv_nmos w=2u l=0.13u
+* VOK trips where 2/3 of VDDP meets 3/5 of VDD, at 90% of VDD. Both taps sit near 0.6 VDD, where an
+* NMOS pair works at 1.08 V, and the pair's offset reaches VDDP multiplied by only 1.5.
+* When enabled the VDD divider starts at VDD, so VOK can come late but never early.
+* The VDD foot switch has 0.75 times the width of the VDDP one, so both taps shift alike with their
+* resistance. Both dividers are gated off in sleep and once VOK is latched, so the detector draws
+* no static current.
+XRP1 VDDP vp VSS rhigh w=8u l=6u               ; 1.0 kOhm, 0.7% sigma, trip sigma 0.6% of VDD
+XRP2 vp dp2 VSS rhigh w=8u l=6u
+XRP3 dp2 dps VSS rhigh w=8u l=6u
+XNPS dps en VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XRD1 VDD dd1 VSS rhigh w=8u l=6u
+XRD2 dd1 vn VSS rhigh w=8u l=6u
+XRD3 vn dd3 VSS rhigh w=8u l=6u
+XRD4 dd3 dd4 VSS rhigh w=8u l=6u
+XRD5 dd4 dds VSS rhigh w=8u l=6u
+XNDS dds en VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
 
-XPT tail en_n VDD VDD sg13_lv_pmos w=2u l=0.5u    ; current-limiting tail switch
-XP1 mirror vp tail VDD sg13_lv_pmos w=2u l=0.5u
-XP2 cmp vn tail VDD sg13_lv_pmos w=2u l=0.5u
-XN1 mirror mirror VSS VSS sg13_lv_nmos w=1u l=0.5u
-XN2 cmp mirror VSS VSS sg13_lv_nmos w=1u l=0.5u
+* Disabled and awake, both taps float up to the supply and the pair would conduct from the
+* mirror through the tail into XNR, so the mirror's supply switch opens as well.
+XNT tail en VSS VSS sg13_lv_nmos w=1u l=1u       ; current-limiting tail switch
+XN1 mirror vp tail VSS sg13_lv_nmos w=4u l=1u    ; 2.8 mV sigma for the pair
+XN2 cmp vn tail VSS sg13_lv_nmos w=4u l=1u
+XPT top en_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3
+XP1 mirror mirror top VDD sg13_lv_pmos w=4u l=0.5u
+XP2 cmp mirror top VDD sg13_lv_pmos w=4u l=0.5u
 XNR cmp en_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; holds the output low until enabled
 
-XPC1 cmp_n cmp VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; low threshold, cmp only reaches the tail voltage
-XNC1 cmp_n cmp VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPC1 cmp_n cmp VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNC1 cmp_n cmp VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPC2 set cmp_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNC2 set cmp_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 

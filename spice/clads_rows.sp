@@ -21,14 +21,14 @@ XNW2 stack3 sel_n VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
 * gate rises and the pull-down is off before the pull-up returns.
 XPV1 sel sel_n pv VDDP sg13_lv_pmos w=1.2u l=0.13u     ; series pair as slow as the former 0.6 um, less kick into QB
 XPV3 pv REF VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-XNV1 sel sel_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XNV1 sel sel_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XNV3 sel REF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPP1 sel_p sel_n pp VDDP sg13_lv_pmos w=0.6u l=0.13u
 XPP3 pp REF VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNP1 sel_p sel_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; falls after sel
 XNP3 sel_p REF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPV2 VVSS sel_p VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; on VDD, so VVSS goes high when VDDP collapses
-XNV2 VVSS sel VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12  ; 16 read currents (up to 2.2 mA at ff) at about 50 mV
+XNV2 VVSS sel VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6  ; the read group's 4 currents at under 50 mV, all 16 after a refresh
 .ends
 
 .subckt clads_rows RA0 RA1 RA2 RA3 RA_N0 RA_N1 RA_N2 RA_N3 WL_EN STOP REF

@@ -56,7 +56,7 @@ XRPV3 replica_pv STOP VDDP VDDP sg13_lv_pmos w=0.15u l=0.14u
 XRNV1 replica_sel replica_sel_n VSS VSS sg13_lv_nmos w=0.25u l=0.13u
 XRNV3 replica_sel STOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRPV2 REPLICA_VVSS replica_sel VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XRNV2 REPLICA_VVSS replica_sel VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; two read currents, as 24 um carries sixteen
+XRNV2 REPLICA_VVSS replica_sel VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; two read currents, 1.5 um each
 XWL VSS REPLICA_WL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=6  ; half of the other 14 MN5 gates of a row
 XVV REPLICA_VVSS VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=2 ; an eighth of the other 14 MN6 sources
 
@@ -132,8 +132,8 @@ XPOD precharge_n select_copy_n VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u ; closes th
 XNOB precharge_n EN_D open_s VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XNOC open_s rd open_t VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XNOD open_t select_copy_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XPOE PRECHARGE precharge_n VDDP VDDP sg13_lv_pmos w=4u l=0.13u ng=2 ; 4 group gates, sense and 40 um
-XNOE PRECHARGE precharge_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XPOE PRECHARGE precharge_n VDDP VDDP sg13_lv_pmos w=3u l=0.13u ng=2 ; 4 group gates, sense and 40 um
+XNOE PRECHARGE precharge_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 
 * REFRESH
 * The refresh starts with WR_EN and ends once its own delay has passed and the replica

@@ -127,7 +127,9 @@ Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vvs
 .meas tran write1_ns param='1e9*(max(q_one,qb_one)-wl_one)'
 .meas tran time_ns param='max(write0_ns,write1_ns)'
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* KLU in place of Sparse 1.3: the run at tt took 92 s of CPU against 322 s, with the same
+* iterations and write time.
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 .save v(wl15) v(vvss15) v(wwla15) v(wwlb15) v(bl15) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
 
 .control

@@ -268,16 +268,20 @@ def pattern_sparse_bench():
 FAR_WORD = 63  # row 15, column select 3
 NEAR_WORD = 0  # row 0, column select 0: every address bit differs from the far word
 SAME_COLUMN_WORD = 47  # row 11, column select 3
-ENERGY_READS = 4
+MOVING_DATA = (1, 1, 1, 1)  # written into the far word for the reads that move every Q pin
+ENERGY_READS = 2  # one read of each word
 
 
 def read_cycles():
-    """Reads alternating between words 0 and 63, then 47 twice and 63 again.
+    """Reads alternating between words 0 and 63, then 47 twice and 63 again, then 1111 written
+    into word 63 and the alternation again.
 
-    Rows 0 and 15 hold 0 in every cell, so each of their reads discharges all sixteen BLs and
-    every address line and predecoder toggles between them (the worst data for read energy,
-    design review E4). Word 47 in row 11 holds 1s, so the far column reads 1 after 0 (47
-    after 0), 1 after 1 and 0 after 1 (63 after 47).
+    Rows 0 and 15 start with 0 in every cell, so each read of the first alternation discharges
+    the four BLs of its group while the Q pins stay at 0000, and every address line and
+    predecoder toggles between the two words (design review E4). Word 47 in row 11 holds 1s, so
+    the far column reads 1 after 0 (47 after 0), 1 after 1 and 0 after 1 (63 after 47). After
+    the write, row 15 holds 0 but for word 63, so the second alternation moves all four Q pins
+    every read.
     """
     state = base_state()
     for column in range(COLUMNS):
@@ -286,25 +290,31 @@ def read_cycles():
     preset(state, SAME_COLUMN_WORD, (1, 1, 1, 1))
     cycles = reset_cycles()
     first = len(cycles)
-    cycles += [Cycle("read", NEAR_WORD), Cycle("read", FAR_WORD), Cycle("read", NEAR_WORD),
-               Cycle("read", FAR_WORD), Cycle("read", NEAR_WORD),
-               Cycle("read", SAME_COLUMN_WORD), Cycle("read", SAME_COLUMN_WORD),
-               Cycle("read", FAR_WORD), Cycle("idle")]
-    # Energy over the four reads after the first, each of which finds the other word's address
-    # in the registers
+    alternation = [Cycle("read", NEAR_WORD), Cycle("read", FAR_WORD), Cycle("read", NEAR_WORD)]
+    cycles += alternation
+    access = len(cycles)
+    cycles += [Cycle("read", SAME_COLUMN_WORD), Cycle("read", SAME_COLUMN_WORD),
+               Cycle("read", FAR_WORD), Cycle("write", FAR_WORD, MOVING_DATA)]
+    moving = len(cycles)
+    cycles += [Cycle(cycle.op, cycle.word) for cycle in alternation] + [Cycle("idle")]
+    # Energy over the reads after the first of each alternation, each of which finds the other
+    # word's address in the registers. A read's share starts with its own input change, so the
+    # window holds two changes of every address bit.
     times, _ = starts(cycles)
-    window = (times[first + 1], times[first + 1 + ENERGY_READS])
-    return cycles, state, first, window
+    windows = {name: (times[index + 1] - SETUP, times[index + 1 + ENERGY_READS] - SETUP)
+               for name, index in (("static", first), ("moving", moving))}
+    return cycles, state, access, windows
 
 
 def read_bench():
     """Far row and column: every bit reads 0 after 0, 1 after 0, 1 after 1 and 0 after 1, and
-    the read energy on reads alternating between two all-0 rows."""
-    cycles, state, first, (begin, end) = read_cycles()
+    the read energy on reads alternating between two words, first with every Q pin still, then
+    with every Q pin moving."""
+    cycles, state, access, windows = read_cycles()
     times, _ = starts(cycles)
     measures = ""
     names = []
-    for index, edge in ((first + 5, "rise"), (first + 7, "fall")):
+    for index, edge in ((access, "rise"), (access + 2, "fall")):
         start = times[index]
         for bit in range(BITS):
             name = f"t_c{index}_q{bit}"
@@ -313,8 +323,11 @@ def read_bench():
                          f"targ v(q{bit}) val='vdd/2' {edge}=1 td={start:.1f}n\n")
     worst = nested("max", names)
     measures += f".meas tran access_ns param='1e9*{worst}'\n"
-    measures += f".meas tran read_charge integ i(VDD) from={begin:.1f}n to={end:.1f}n\n"
-    measures += f".meas tran energy_pj param='-1e12*read_charge*vdd/{ENERGY_READS}'\n"
+    for name, (begin, end) in windows.items():
+        measures += (f".meas tran {name}_charge integ i(VDD) from={begin:.1f}n to={end:.1f}n\n"
+                     f".meas tran energy_{name}_pj param='-1e12*{name}_charge*vdd/"
+                     f"{ENERGY_READS}'\n")
+    measures += ".meas tran energy_pj param='max(energy_static_pj,energy_moving_pj)'\n"
     # Read path of bit 3 for the datasheet's waveform
     path = [f"v({CORE}.{node})" for node in ("wl15", "vvss15", "bl15", "sn3", "replica_bl",
                                               "capture_n")]
@@ -379,8 +392,9 @@ def split_netlists():
 
 
 def read_split_bench():
-    """The read bench's traffic on the macro with a supply tap for each block."""
-    cycles, state, first, (begin, end) = read_cycles()
+    """The read bench's traffic on the macro with a supply tap for each block, the energy of
+    each block over both of its energy windows."""
+    _, _, _, windows = read_cycles()
     text, _ = read_bench()
     text = text.replace("* CLADS read bench", "* CLADS read bench, supply split")
     text = text.replace(".include spice/clads_macro.sp\n.include spice/clads_core.sp\n",
@@ -389,29 +403,32 @@ def read_split_bench():
     text = text.replace("write read.raw\n", "")
     text = text.replace("set filetype=binary\n", "")
     measures = "\n* SUPPLY SPLIT\n"
-    vddp_terms = []
     currents = []
+    taps = []
     for block in SPLIT_BLOCKS:
-        taps = [f"Vtap_{block}"]
+        names = [f"Vtap_{block}"]
         if block not in ("seq", "power", "array"):
-            taps.append(f"Vtapp_{block}")
-        for tap in taps:
+            names.append(f"Vtapp_{block}")
+        for tap in names:
             source = f"v.xmacro.{tap}" if block == "seq" else f"v.xmacro.xcore.{tap}"
             currents.append(f"i({source.lower()})")
-            name = f"q_{tap.lower()}"
-            measures += (f".meas tran {name} integ i({source.lower()}) from={begin:.1f}n "
+            taps.append((block, tap.lower(), source.lower()))
+    for window, (begin, end) in windows.items():
+        suffix = "" if window == "static" else f"_{window}"
+        vddp_terms = []
+        for block, tap, source in taps:
+            measures += (f".meas tran q_{tap}{suffix} integ i({source}) from={begin:.1f}n "
                          f"to={end:.1f}n\n")
-            if tap.startswith("Vtapp"):
-                vddp_terms.append(name)
-        terms = "+".join(f"q_{tap.lower()}" for tap in taps)
-        if block == "power":
-            terms = f"q_vtap_power-({'+'.join(vddp_terms)})" if vddp_terms else terms
-            continue
-        measures += f".meas tran {block}_pj param='1e12*({terms})*vdd/{ENERGY_READS}'\n"
-    power = f"q_vtap_power-({'+'.join(vddp_terms)})"
-    measures += f".meas tran power_pj param='1e12*({power})*vdd/{ENERGY_READS}'\n"
-    parts = "+".join(f"{block}_pj" for block in SPLIT_BLOCKS)
-    measures += f".meas tran sum_pj param='{parts}'\n"
+            if tap.startswith("vtapp"):
+                vddp_terms.append(f"q_{tap}{suffix}")
+        for block in SPLIT_BLOCKS:
+            terms = "+".join(f"q_{tap}{suffix}" for owner, tap, _ in taps if owner == block)
+            if block == "power":
+                terms = f"q_vtap_power{suffix}-({'+'.join(vddp_terms)})"
+            measures += (f".meas tran {block}{suffix}_pj param='1e12*({terms})*vdd/"
+                         f"{ENERGY_READS}'\n")
+        parts = "+".join(f"{block}{suffix}_pj" for block in SPLIT_BLOCKS)
+        measures += f".meas tran sum{suffix}_pj param='{parts}'\n"
     measures = save_lines(currents) + measures
     text = text.replace("\n.control\n", measures + "\n.control\n", 1)
     text = text.replace("* MACRO\n", "* MACRO\n" + split_netlists() + "\n", 1)
@@ -539,12 +556,14 @@ def slowclk_bench():
 
 def wake_bench():
     """Asleep with VDDP collapsed and the pins showing the inverse; the read edge follows the
-    falling edge that samples the release, after a 5.5 ns low phase."""
+    falling edge that samples the release, after a 5.5 ns low phase. The run ends with the read
+    cycle, 15.8 ns after the release: a wake over 10 ns still shows as its crossing, and a read
+    that never comes as a failed measure."""
     state = base_state()
     preset(state, FAR_WORD, (1, 0, 1, 0))
     cycles = [Cycle("sleep", high=4.5, low=5.5),
               Cycle("sleep", high=4.5, low=5.5, release=True),
-              Cycle("read", FAR_WORD), Cycle("idle")]
+              Cycle("read", FAR_WORD)]
     times, _ = starts(cycles)
     release = times[1] + cycles[1].high - RELEASE
     # The pins show the inverse of the stored word: each output latch's feedback node is preset

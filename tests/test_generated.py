@@ -82,17 +82,50 @@ def test_read_bench_covers_every_data_history():
     assert all(read["row"] in (15, 11) and read["column"] == 3 for read in timed)
 
 
+def read_window(generator, name):
+    cycles, state, _, windows = generator.read_cycles()
+    begin, end = windows[name]
+    # each window opens and closes at an input change, one setup time before an edge
+    assert begin % 10 == 9 and end % 10 == 9
+    times, _ = generator.starts(cycles)
+    inside = [cycle for cycle, start in zip(cycles, times) if begin <= start - 1 < end]
+    before = [cycle for cycle, start in zip(cycles, times) if start - 1 < begin]
+    return inside, before, state
+
+
 def test_read_energy_alternates_between_two_all_zero_rows():
     generator = load(ROOT / "tb" / "gen_decks.py")
-    cycles, state, _, (begin, end) = generator.read_cycles()
-    times, _ = generator.starts(cycles)
-    words = [cycle.word for cycle, start in zip(cycles, times) if begin <= start < end]
-    assert words == [63, 0, 63, 0]
-    assert all(cycle.op == "read" for cycle, start in zip(cycles, times) if begin <= start < end)
+    inside, before, state = read_window(generator, "static")
+    assert [cycle.word for cycle in inside] == [63, 0]
+    assert all(cycle.op == "read" for cycle in inside)
     assert state[0] == [0] * 16 and state[15] == [0] * 16
+    assert not any(cycle.op == "write" for cycle in before)
     # every address bit toggles from one read to the next, the first one included
-    previous = [cycle.word for cycle, start in zip(cycles, times) if start < begin][-1]
-    assert previous ^ words[0] == 63
+    assert before[-1].word ^ inside[0].word == 63
+
+
+def test_read_energy_moves_every_q_pin_in_its_second_window():
+    generator = load(ROOT / "tb" / "gen_decks.py")
+    inside, before, state = read_window(generator, "moving")
+    assert [cycle.word for cycle in inside] == [63, 0]
+    assert all(cycle.op == "read" for cycle in inside)
+    writes = [cycle for cycle in before if cycle.op == "write"]
+    assert [(cycle.word, cycle.data) for cycle in writes] == [(63, (1, 1, 1, 1))]
+    # rows 0 and 15 start all 0, so after the write row 15 holds 0 but for word 63
+    assert state[0] == [0] * 16 and state[15] == [0] * 16
+    # the read before the window returned 0000 and the window's words alternate 1111 and 0000
+    assert before[-1].op == "read" and before[-1].word == 0
+    assert before[-1].word ^ inside[0].word == 63
+
+
+def test_read_energy_figure_is_the_larger_window():
+    generator = load(ROOT / "tb" / "gen_decks.py")
+    text, _ = generator.read_bench()
+    assert ".meas tran energy_pj param='max(energy_static_pj,energy_moving_pj)'" in text
+    cycles, _, _, windows = generator.read_cycles()
+    for name, (begin, end) in windows.items():
+        assert f".meas tran {name}_charge integ i(VDD) from={begin:.1f}n to={end:.1f}n" in text
+    assert windows["static"][1] <= windows["moving"][0]
 
 
 def test_split_deck_taps_every_block_once():
@@ -101,6 +134,7 @@ def test_split_deck_taps_every_block_once():
     assert plan is None
     for block in generator.SPLIT_BLOCKS:
         assert text.count(f".meas tran {block}_pj ") == 1
+        assert text.count(f".meas tran {block}_moving_pj ") == 1
     assert "vdd_seq VSS clads_seq" in text and "Vtap_seq VDD vdd_seq 0" in text
     instances = [line for line in text.splitlines() if line.startswith(("+", "X"))]
     for line in instances:

@@ -143,7 +143,8 @@ def mismatch_deck(header, netlist, out):
 PERIOD = 25.0  # ns, a slow clock so that the read ends inside the high phase at low supply
 HIGH = 15.0
 RELEASE = 3.0  # ns before the falling edge
-READ_EDGE = 4 * PERIOD
+RELEASE_CYCLE = 1  # the second cycle, as in the macro benches' power-up reset
+READ_EDGE = (RELEASE_CYCLE + 2) * PERIOD  # one idle cycle after the release
 STOP = READ_EDGE + HIGH
 FALLING_BITS = (0, 1)  # bits whose column carries a cell holding 0 in row 15
 
@@ -191,16 +192,16 @@ def _step(level_from, level_to, time):
 
 
 def periphery_deck(header, netlist, supply, trip, wake=False):
-    """Sequencer and periphery from power-up in sleep: release in the third cycle, one idle
+    """Sequencer and periphery from power-up in sleep: release in the second cycle, one idle
     cycle, a read of word 63, through the macro pins and kit buffers. The replica BL is timed at
     the trip level that the column run found at this supply. With wake, VDDP is timed after the
     release as well."""
     high, low = "{supply}", "0"
     clock = []
-    for cycle in range(5):
+    for cycle in range(RELEASE_CYCLE + 3):
         clock += [(cycle * PERIOD, high), (cycle * PERIOD + HIGH, low)]
     change = READ_EDGE - gen_decks.SETUP
-    release = 2 * PERIOD + HIGH - RELEASE
+    release = RELEASE_CYCLE * PERIOD + HIGH - RELEASE
     row, select = gen_decks.split_word(FAR_WORD)
     address = [select & 1, select >> 1] + [(row >> bit) & 1 for bit in range(4)]
     sources = {"clk": gen_decks.pwl(clock)}
@@ -258,7 +259,8 @@ def periphery_deck(header, netlist, supply, trip, wake=False):
         edge_kind = "fall" if bit in FALLING_BITS else "rise"
         measures.append(f"t_q{bit} when v(q{bit})={half} {edge_kind}=1 td={READ_EDGE:.1f}n")
     text += "\n* MEASUREMENTS\n" + "".join(f".meas tran {line}\n" for line in measures)
-    text += "\n.options method=gear reltol=1e-4 rshunt=1e12\n"
+    # KLU in place of Sparse 1.3: 122 s against 146 s at tt and 1.0 V, the same times to the digit.
+    text += "\n.options method=gear reltol=1e-4 rshunt=1e12 klu\n"
     text += ("\n.control\nset num_threads=1\noptran 0 0 0 50p 5n 0\n"
              f"tran 10p {STOP:.1f}n 0 0.1n\nquit\n.endc\n.end\n")
     return text
