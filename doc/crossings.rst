@@ -86,8 +86,9 @@ ended with SIGNOFF PASS. Earlier runs on older circuits (37302ae and before) als
 row; they are not repeated here.
 
 The vok rows at all seven crossings, and the wake bench at fs_cold_low and tt_high, come from
-``signoff sim crossings/clads_crossings.toml vok --corner NAME`` (and ``wake``) on 816a491, with
-the present VOK detector. The configuration has not been run whole since the detector changed,
+``signoff sim crossings/clads_crossings.toml vok --corner NAME`` (and ``wake``) on the present VOK
+detector, before the read-energy changes to the row, column and timing blocks (a version not
+kept). The configuration has not been run whole since the detector changed,
 so the other figures at the first five crossings predate it, and the cell and slice were not run
 at fs_cold_low and tt_high.
 

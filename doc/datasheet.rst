@@ -250,7 +250,7 @@ Operating conditions and corners
      - 125 C
      - typical
 
-Unless a row names another run, every figure below comes from the clean-clone CI run of b7f2fed
+Unless a row names another run, every figure below comes from the clean-clone CI run of 4f88757
 (``.ci/run``, which runs ``signoff run signoff/clads.toml``), with ngspice 45 and the kit's
 sg13_lv models. "Extracted" means the drawn array's C-only extraction (Magic) with the
 periphery on its schematic, estimated wire loads for its long lines (clads_wires) and the
@@ -281,7 +281,7 @@ Timing characteristics
      - 1.51
      - 2.83
      - 1.85
-     - extracted, ``signoff sim`` of 1ce72eb
+     - extracted, CI of 4f88757
    * - write time, addressed WL rise in the pulse to the flipped node within 10% of its rail
        (write.time_ns), ns
      - 1.5
@@ -411,15 +411,15 @@ turnaround and the write pulse leave at ss.
    * - worst setup or hold slack, slow library (flow.slack_slow_ns)
      - 0
      - 0.0707 ns (setup 0.1026, hold 0.0707)
-     - routed, CI of b7f2fed
+     - routed, CI of 4f88757
    * - worst setup or hold slack, fast library (flow.slack_fast_ns)
      - 0
      - 0.1403 ns (setup 0.2255, hold 0.1403)
-     - routed, CI of b7f2fed
+     - routed, CI of 4f88757
    * - violations after detailed routing (flow.route_violations)
      - 0
      - 0
-     - routed, CI of b7f2fed
+     - routed, CI of 4f88757
 
 The routed sequencer holds 71 cells (1,145 um2) on a 60.5 um by 64.3 um core. It is a view for
 timing: the flow buffers every port and drops the five output buffers of the synthesised
@@ -451,7 +451,7 @@ Power characteristics
      - 2.75
      - 1.53
      - 2.48
-     - extracted, ``signoff sim`` of 1ce72eb
+     - extracted, CI of 4f88757
    * - read energy, the same two reads after 1111 is written into word 63, every Q pin moving
        (read.energy_moving_pj), pJ
      - 2 at tt
@@ -461,7 +461,7 @@ Power characteristics
      - 2.80
      - 1.55
      - 2.52
-     - extracted, ``signoff sim`` of 1ce72eb
+     - extracted, CI of 4f88757
    * - write energy, macro supply over two writes of the far word that flip all four bits
        (1111 over 0000, then 0000), sequencer included (write.energy_pj), pJ
      -
@@ -631,7 +631,7 @@ capture pulse, so the per-bit read error is the Gaussian tail of the cell curren
 requirement, with the sigma from 64 fixed-seed mismatch samples of cell current and sense trip.
 
 The model bench fits the model at each corner from its own block runs and runs the transistor
-read of the macro at the same corner. Figures of the clean-clone CI run of b7f2fed:
+read of the macro at the same corner. Figures of the clean-clone CI run of 4f88757:
 
 .. list-table::
    :header-rows: 1
@@ -701,18 +701,18 @@ read of the macro at the same corner. Figures of the clean-clone CI run of b7f2f
      - 1.90
      - extracted
    * - model against the transistors (model.access_error_pct), %, limit 15
-     - 0.53
-     - 0.67
-     - 0.38
-     - 0.79
-     - 0.51
-     - 0.78
+     - 0.57
+     - 0.66
+     - 0.41
+     - 0.86
+     - 0.48
+     - 0.73
      - model bench
    * - per-bit read error at the corner's supply, log10
-     - -101.8
+     - -101.5
      - -42.4
-     - -69.3
-     - -192.8
+     - -69.4
+     - -193.0
      - -43.6
      - -182.3
      - model
@@ -721,7 +721,7 @@ The model agrees with the transistor read within 15% at every corner, as the spe
 requires. At ss 125 C the per-bit read error stays below 1e-6 down to 0.70 V, the lowest supply
 that the block runs cover, so the lowest supply with an error below 1e-6 is at
 most 0.70 V against the 0.9 V stretch row. The cold corners cross 1e-6 inside the covered range,
-at 0.746 V (ss -40 C) and 0.739 V (sf -40 C) (model bench, CI of b7f2fed).
+at 0.746 V (ss -40 C) and 0.739 V (sf -40 C) (model bench, CI of 4f88757).
 
 The records below come from ``make records`` (tb/model/records.py), which runs the model bench
 through ``signoff sim`` at the five corners and at ss 27 C, ss 125 C, tt -40 C and tt 125 C,

@@ -46,7 +46,7 @@ VOK detector stuck under mismatch
    0.5 um by 1.5 um (5.7% sigma each, in an ngspice run of one unit over 40 seeds at tt). Once
    VDDP was up it kept only 3.3% of VDD between its inputs. No bench ran the power block under
    mismatch, so the margin went unseen. The vok bench (the power block alone, 30 fixed seeds at
-   each corner, ``signoff sim`` on 02cd9d2) gave a trip sigma of 4.6% to 5.2% of VDD: seeds 2
+   each corner, ``signoff sim`` on the detector before this repair) gave a trip sigma of 4.6% to 5.2% of VDD: seeds 2
    and 28 never raised VOK at any corner, the trip point spread from 80.3% to 98.8% of VDD, and
    SLP to VOK took up to 7.17 ns at ss. With VOK low the clamps stay on, and every access
    fights them.
@@ -67,15 +67,17 @@ VOK detector stuck under mismatch
    below): all 150 samples ran through, with the same trip points.
 
 Detector current while awake
-   The CI run of f6ba936 read 3.03 pJ a read at tt, against 1.996 pJ before the new detector.
+   A CI run of the first repaired detector, before the switch below, read 3.03 pJ a read at tt,
+   against 1.996 pJ before the new detector.
    Disabled and awake, both taps float up to the supply, so the NMOS pair conducted from the
    mirror through the tail into XNR, which holds the comparator's output low: 86.6 uA at tt.
    In sleep VDDP is collapsed and the pair is off, so the sleep bench did not show it. A PMOS
    switch now feeds the mirror and opens with the detector, and the vok bench prints the
    block's supply current once VOK is latched, held to 2 uA by a project row: 0.011 uA (ss) to
-   0.62 uA (ff). The read energy at tt is 1.9962 pJ again (``signoff sim`` on 816a491).
+   0.62 uA (ff). The read energy at tt was 1.9962 pJ again (``signoff sim`` with the switch, on
+   the read bench of that time, which read all-0 words only).
 
-   On 816a491 (``signoff sim``, 30 seeds) the trip point lies between 88.93% (ff) and 92.48%
+   With the switch (``signoff sim``, 30 seeds) the trip point lies between 88.93% (ff) and 92.48%
    (ss) of VDD at the five corners, with a sigma of 0.54% to 0.61%, and SLP to VOK takes at
    most 2.38 ns (ss). 200 seeds at ss give 89.54% to 93.00% (sigma 0.60%). The trip sits about
    1% above the 90% ratio at ss and tt; a 1 um PMOS in the inverter after the comparator, which
@@ -339,12 +341,12 @@ Macro benches slower on the extracted array
    at ss and sf, and the wake figures at ss). Every macro deck now uses KLU.
 
 CI run over its two hours
-   The CI run of 816a491 did not end within the 120 minutes that CI is given. The machine it
-   ran on is slower than the one behind the figures of 715b280: a slice sample took 62 s of CPU
-   alone against about 35 s, and 150 ns of the pattern deck at tt took 615 s, so the pattern
-   runs that read all 256 bits (ff and fs) took 89 and 88 minutes. Eight slice samples run side by
-   side took 64 to 73 s each, so the machine's eight cores are whole ones and the run is bound by
-   the work, not by their sharing. Three cuts that leave every figure where it was:
+   A CI run of the repaired VOK detector did not end within the 120 minutes that CI is given. The
+   machine it ran on is slower than the one behind the figures of 715b280: a slice sample took 62
+   s of CPU alone against about 35 s, and 150 ns of the pattern deck at tt took 615 s, so the
+   pattern runs that read all 256 bits (ff and fs) took 89 and 88 minutes. Eight slice samples run
+   side by side took 64 to 73 s each, so the machine's eight cores are whole ones and the run is
+   bound by the work, not by their sharing. Three cuts that leave every figure where it was:
 
    - The vok bench's trip run steps at 2 ns in place of 0.2 ns: 4.7 s of CPU a sample against
      12.7 s, with the trip points of all 150 samples within 0.001% of VDD of the 0.2 ns run.
@@ -362,15 +364,28 @@ CI run over its two hours
    crossing moved by 23 ps and the slice's replica margin by 12 ps, so the waveforms come out
    coarser than the rows are read at; the benches stay on Gear.
 
-   The read errors and glitches at ss now come from the read access rows' runs at -40 C and
-   125 C, which the plain ss point repeated. With these cuts the CI run of 8c41e34 still took
+   The read errors and glitches at ss now come from the read access rows' runs at -40 C and 125 C,
+   which the plain ss point repeated. With these cuts a CI run of the detector repair still took
    130 minutes: its runs hold the eight cores for about 970 minutes, 463 of them in the six
-   pattern runs (96 minutes for ff alone) and 185 in the 150 slice samples, and the planted
-   faults take 7.3 minutes after the rest. The CI run of b7f2fed took 122.5 minutes: about
+   pattern runs (96 minutes for ff alone) and 185 in the 150 slice samples, and the planted faults
+   take 7.3 minutes after the rest. A CI run of the read-energy repair took 122.5 minutes: about
    890 core-minutes of spec runs in 111 minutes, then 11.1 minutes of planted faults, whose
-   replica fault runs the read bench at ss on two cores while six stay idle. Its read bench
-   then ran 180 ns, now 140 ns (read energy with every Q pin moving, below). What is left to cut
-   is the mismatch and pattern coverage itself, or the machine. Not resolved (pending ci_time).
+   replica fault runs the read bench at ss on two cores while six stay idle. Its read bench then
+   ran 180 ns, now 140 ns (read energy with every Q pin moving, below). The 0.1 ns step limit sets
+   most time points of a deck where nothing moves: the model bench's periphery run at tt and 0.8 V
+   took 747 of its 1,288 accepted points in the first 60 ns, in sleep before the release (ngspice
+   with rusage, the deck cut at 60 and at 99 ns). The periphery runs now release SLEEP in the
+   second cycle, as the macro benches' power-up reset does, and end at 90 ns in place of 115: at
+   tt every periphery time moved by at most 3.5 ps and VDDP's 90% point by 16 ps, and the four
+   runs took 126 to 145 s against 146 to 167 s (ngspice, four decks side by side, against the
+   model bench's own runs of the 115 ns decks beside one other run). The wake bench ends with its
+   read cycle, 15.8 ns after the release, with the same wake at tt (7.956 ns, signoff sim). The CI
+   run of 4f88757, with both cuts and the 140 ns read bench, took 133.8 minutes on a slower
+   machine (the same six pattern decks took 502 core-minutes against 425): its spec runs held the
+   eight cores for 123.5 minutes, about 990 core-minutes (pattern 502, slice 163, model 103, read
+   56, write 41, retention 38, column 33, wake 18, vok 14, sleep 10), and the planted faults then
+   took 9.9 minutes. What is left to cut is the mismatch and pattern coverage itself, or the
+   machine. Not resolved (pending ci_time).
 
 Pattern runs stopping at the first read with KLU
    In the CI run of b5dcf43 (extracted array, KLU, 1 ns step limit) five of the six pattern runs
@@ -715,17 +730,16 @@ Read energy with every Q pin moving
    and the slice at ff, sf and ss (10 samples each) were run on the change before it went in
    (``signoff sim``).
 
-   The CI run of b7f2fed, with the 180 ns bench, took 122.5 minutes, 11.1 of them for the
-   planted faults after the rest, where the replica fault runs the read bench at ss at both
-   temperatures. Each window now holds one read of word 63 and one of word 0, each counted from
-   its own input change, and the bench runs 140 ns. The first period after a change of traffic
-   draws a few fJ more than the second, so the one-period count is the stricter one: 1.922 pJ
-   with the Q pins still and 1.958 pJ with every Q pin moving at tt (``signoff sim`` of 1ce72eb).
-   A read of 1111 leaves its group's BLs high, so the second window's reads of word 63 find them
-   charged. Alternating words 3 and 63 instead, one group, makes every read of 1111 recharge
-   them from 0 and still moves every Q pin, but the column address then holds: 1.740 pJ at tt
-   (the read bench of 1ce72eb with that change, ``signoff sim`` at tt, not kept). The traffic
-   that toggles every address bit stays the larger.
+   A CI run with the 180 ns bench took 122.5 minutes, 11.1 of them for the planted faults after
+   the rest, where the replica fault runs the read bench at ss at both temperatures. Each window
+   now holds one read of word 63 and one of word 0, each counted from its own input change, and
+   the bench runs 140 ns. The first period after a change of traffic draws a few fJ more than the
+   second, so the one-period count is the stricter one: 1.922 pJ with the Q pins still and 1.958
+   pJ with every Q pin moving at tt (CI of 4f88757). A read of 1111 leaves its group's BLs high,
+   so the second window's reads of word 63 find them charged. Alternating words 3 and 63 instead,
+   one group, makes every read of 1111 recharge them from 0 and still moves every Q pin, but the
+   column address then holds: 1.740 pJ at tt (the present read bench with that change, ``signoff
+   sim`` at tt, not kept). The traffic that toggles every address bit stays the larger.
 
 Open points
 -----------

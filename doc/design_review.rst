@@ -402,10 +402,10 @@ A bench of the power block under the kit's mismatch models found the fault below
      - critical
      - VOK never rose for 2 of 30 seeds: trip sigma 5% of VDD, margin 3.3%.
      - 2/3 VDDP against 3/5 VDD, NMOS pair, larger rhigh units.
-     - ``vok`` rows, 30 seeds, five corners: met (CI of 8c41e34).
+     - ``vok`` rows, 30 seeds, five corners: met (CI of 4f88757).
    * - G2
      - serious
      - Reads moving every Q pin took 2.035 pJ at tt.
      - VVSS pull-down sized for four currents, smaller group precharge gates.
-     - ``read_energy_moving``; read.energy_pj the larger traffic: 1.958 pJ at tt (``signoff
-       sim`` of 1ce72eb).
+     - ``read_energy_moving``; read.energy_pj the larger traffic: 1.958 pJ at tt (CI of
+       4f88757).

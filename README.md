@@ -83,31 +83,29 @@ periphery on its schematic and estimated wire loads for the periphery's long lin
 (clads_wires), through the macro pins with the synthesised sequencer in the run. The slice
 bench uses the schematic cells with the extracted line loads. The sign-off's table calls these
 rows "met on the schematic" because the periphery has no layout yet. Figures come from ngspice 45
-with the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run of b7f2fed
-(`.ci/run`, empty HOME, exit 0 in 122.5 minutes: pytest 146 passed, clads SIGNOFF OPEN with 40
+with the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run of 4f88757
+(`.ci/run`, empty HOME, exit 0 in 133.8 minutes: pytest 146 passed, clads SIGNOFF OPEN with 40
 of 44 spec items passed and every failing item on the pending list, clads_array SIGNOFF PASS),
 unless a row names another run. That run took longer than the 120 minutes that CI is given.
-The read bench's rows come from `signoff sim` of the read bench at every corner on 1ce72eb, whose
-read bench runs 140 ns in place of 180 with the same circuit.
 
 Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.32 V 125 C.
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not shown in CI: pattern 0 stops at 731.8 ns (the 7th read) and pattern 1 at 691.8 ns (the 3rd read) with "timestep too small" (pending, design notes); pattern 0 read back 256 of 256 on fa4cc25 (`signoff sim`, KLU, and again with trtol = 3) | extracted, CI of b7f2fed |
-| function at every corner, pattern 0 | 256 of 256 | 256 at ff and fs; ss stops at 1,183.1 ns (52nd read), sf at 912.4 ns (25th read) (pending) | extracted, CI of b7f2fed |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.48% at ff, 5.35% at fs; not measured where the run stops | extracted, CI of b7f2fed |
-| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.66 ns at ss -40 C, 3.55 ns at ss 125 C (stretch missed); 2.83 sf, 2.16 tt, 1.85 fs, 1.51 ff | extracted, `signoff sim` of 1ce72eb |
-| write time, the addressed WL's rise in the write pulse to the flipped node within 10% of its rail, 4.5 ns high phase | at most 1.5 ns | 0.72 ns (ss), 0.56 (sf), 0.46 (tt), 0.42 (fs), 0.35 (ff) | extracted, CI of b7f2fed |
-| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of b7f2fed |
-| sleep release to first correct read data, released 0.3 ns before the falling edge | at most 10 ns | 9.37 ns (ss), 9.32 at ss 125 C; 8.62 sf, 7.96 tt, 7.69 fs, 7.34 ff | extracted, CI of b7f2fed |
-| sleep current, whole macro, CLK running, mean over 50 to 100 ns of a run that starts in sleep | at most 25 uA | 14.2 uA (ff); 7.8 fs, 4.9 tt, 4.4 sf, 4.4 ss | extracted, CI of b7f2fed |
-| read energy, a read of word 63 and one of word 0 with rows 0 and 15 all 0, so no Q pin moves, sequencer included | at most 2 pJ | 1.922 pJ at tt (met); 1.50 ss, 1.53 ss 125 C, 1.53 sf, 2.48 fs, 2.75 ff | extracted, `signoff sim` of 1ce72eb |
-| read energy, the same two reads after 1111 is written into word 63, so every Q pin moves (read.energy_pj is the larger) | at most 2 pJ | 1.958 pJ at tt (met); 1.52 ss, 1.56 ss 125 C, 1.55 sf, 2.52 fs, 2.80 ff | extracted, `signoff sim` of 1ce72eb |
-| model read access against the transistor read, each corner | at most 15% | 0.53% tt, 0.67% ss, 0.38% ss 125 C, 0.51% sf, 0.78% fs, 0.79% ff | model bench: model fitted to block runs, transistor read on the extracted array; CI of b7f2fed |
-| lowest supply with a per-bit read error below 1e-6, ss 125 C (stretch) | at most 0.9 V | 0.70 V, the lowest supply the model covers (error 5e-70 at 1.08 V); the cold corners cross at 0.746 V (ss) and 0.739 V (sf) | model, CI of b7f2fed |
-| sequencer after the stock OpenROAD flow: worst setup or hold slack at the slow and fast libraries with a 5% derate, violations after routing | at least 0, 0, 0 | 0.0707 ns (slow, hold), 0.1403 ns (fast, hold), 0 | routed sequencer (OpenROAD, OpenSTA on its RC extraction), CI of b7f2fed |
-| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 (2,400 release cases) | RTL, CI of b7f2fed |
+| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not shown in CI: pattern 0 stops at 731.8 ns (the 7th read) and pattern 1 at 691.8 ns (the 3rd read) with "timestep too small" (pending, design notes); pattern 0 read back 256 of 256 on fa4cc25 (`signoff sim`, KLU, and again with trtol = 3) | extracted, CI of 4f88757 |
+| function at every corner, pattern 0 | 256 of 256 | 256 at ff and fs; ss stops at 1,183.1 ns (52nd read), sf at 912.4 ns (25th read) (pending) | extracted, CI of 4f88757 |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.48% at ff, 5.35% at fs; not measured where the run stops | extracted, CI of 4f88757 |
+| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.66 ns at ss -40 C, 3.55 ns at ss 125 C (stretch missed); 2.83 sf, 2.16 tt, 1.85 fs, 1.51 ff | extracted, CI of 4f88757 |
+| write time, the addressed WL's rise in the write pulse to the flipped node within 10% of its rail, 4.5 ns high phase | at most 1.5 ns | 0.72 ns (ss), 0.56 (sf), 0.46 (tt), 0.42 (fs), 0.35 (ff) | extracted, CI of 4f88757 |
+| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of 4f88757 |
+| sleep release to first correct read data, released 0.3 ns before the falling edge | at most 10 ns | 9.37 ns (ss), 9.32 at ss 125 C; 8.62 sf, 7.96 tt, 7.69 fs, 7.34 ff | extracted, CI of 4f88757 |
+| sleep current, whole macro, CLK running, mean over 50 to 100 ns of a run that starts in sleep | at most 25 uA | 14.2 uA (ff); 7.8 fs, 4.9 tt, 4.4 sf, 4.4 ss | extracted, CI of 4f88757 |
+| read energy, a read of word 63 and one of word 0 with rows 0 and 15 all 0, so no Q pin moves, sequencer included | at most 2 pJ | 1.922 pJ at tt (met); 1.50 ss, 1.53 ss 125 C, 1.53 sf, 2.48 fs, 2.75 ff | extracted, CI of 4f88757 |
+| read energy, the same two reads after 1111 is written into word 63, so every Q pin moves (read.energy_pj is the larger) | at most 2 pJ | 1.958 pJ at tt (met); 1.52 ss, 1.56 ss 125 C, 1.55 sf, 2.52 fs, 2.80 ff | extracted, CI of 4f88757 |
+| model read access against the transistor read, each corner | at most 15% | 0.57% tt, 0.66% ss, 0.41% ss 125 C, 0.48% sf, 0.73% fs, 0.86% ff | model bench: model fitted to block runs, transistor read on the extracted array; CI of 4f88757 |
+| lowest supply with a per-bit read error below 1e-6, ss 125 C (stretch) | at most 0.9 V | 0.70 V, the lowest supply the model covers (error 4e-70 at 1.08 V); the cold corners cross at 0.746 V (ss) and 0.739 V (sf) | model, CI of 4f88757 |
+| sequencer after the stock OpenROAD flow: worst setup or hold slack at the slow and fast libraries with a 5% derate, violations after routing | at least 0, 0, 0 | 0.0707 ns (slow, hold), 0.1403 ns (fast, hold), 0 | routed sequencer (OpenROAD, OpenSTA on its RC extraction), CI of 4f88757 |
+| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 (2,400 release cases) | RTL, CI of 4f88757 |
 
 Every WL rises for the X refresh at the start of a write and falls when the refresh ends; the
 addressed WL rises again with WWLA or WWLB, and the write time is counted from that rise. With
@@ -121,21 +119,21 @@ The project's own rows:
 
 | row | bound | figure | source, run |
 |---|---|---|---|
-| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of b7f2fed |
-| write energy, two writes of the far word that flip all four bits, sequencer included | | 4.13 pJ a write at tt; 3.12 ss, 3.20 sf, 5.34 fs, 5.72 ff | extracted, CI of b7f2fed |
-| gap between refresh and write word lines | at least 0.1 ns | 0.22 ns worst (ff) | extracted, CI of b7f2fed |
-| column half-select, writes of 1 and 0 back to back | at most 10% | 5.84% worst (ff), no wrong bit at any corner | extracted, CI of b7f2fed |
-| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 5.78%, 0 (ff) | extracted, CI of b7f2fed |
-| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, `signoff sim` of 1ce72eb |
-| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 3.14 ns (ss, and ss 125 C) and 97.91% worst (ff; 97.77% at ss 125 C) | extracted, CI of b7f2fed |
-| VOK detector under mismatch, 30 fixed seeds at each corner: samples whose VOK never rises, trip point with VDDP forced from 80% to 100% of VDD, SLP to VOK, block current awake | 0, 85% to 95% of VDD, 4.0 ns, 2 uA | 0; 88.93% (ff) to 92.48% (ss), sigma 0.54% to 0.61%; 2.38 ns (ss); 0.62 uA (ff) | schematic power block with the array's line loads, CI of b7f2fed |
-| storage cells lost, wrong reads after wake, excursion with a write on the first edge | 0, 0, 10% | 0, 0, 5.52% worst (ff) | extracted, CI of b7f2fed |
-| slice, 30 fixed-seed samples at each corner: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; write time 0.70 ns (ss), 0.55 (sf), 0.44 (tt), 0.41 (fs), 0.34 (ff); replica margin 0.29 ns (ff), 0.36 (sf), 0.37 (fs), 0.38 (tt), 0.54 (ss) | schematic cells, extracted line loads; CI of b7f2fed |
-| read access budget, CLK to valid data with 0.3 ns kept for the drawn periphery's lines, ss at both temperatures | at most 3.7 ns | 3.66 ns at -40 C, 3.55 ns at 125 C | extracted, `signoff sim` of 1ce72eb |
+| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of 4f88757 |
+| write energy, two writes of the far word that flip all four bits, sequencer included | | 4.13 pJ a write at tt; 3.12 ss, 3.20 sf, 5.34 fs, 5.72 ff | extracted, CI of 4f88757 |
+| gap between refresh and write word lines | at least 0.1 ns | 0.22 ns worst (ff) | extracted, CI of 4f88757 |
+| column half-select, writes of 1 and 0 back to back | at most 10% | 5.84% worst (ff), no wrong bit at any corner | extracted, CI of 4f88757 |
+| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 5.78%, 0 (ff) | extracted, CI of 4f88757 |
+| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, CI of 4f88757 |
+| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 3.14 ns (ss, and ss 125 C) and 97.91% worst (ff; 97.77% at ss 125 C) | extracted, CI of 4f88757 |
+| VOK detector under mismatch, 30 fixed seeds at each corner: samples whose VOK never rises, trip point with VDDP forced from 80% to 100% of VDD, SLP to VOK, block current awake | 0, 85% to 95% of VDD, 4.0 ns, 2 uA | 0; 88.93% (ff) to 92.48% (ss), sigma 0.54% to 0.61%; 2.38 ns (ss); 0.62 uA (ff) | schematic power block with the array's line loads, CI of 4f88757 |
+| storage cells lost, wrong reads after wake, excursion with a write on the first edge | 0, 0, 10% | 0, 0, 5.52% worst (ff) | extracted, CI of 4f88757 |
+| slice, 30 fixed-seed samples at each corner: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; write time 0.70 ns (ss), 0.55 (sf), 0.44 (tt), 0.41 (fs), 0.34 (ff); replica margin 0.29 ns (ff), 0.36 (sf), 0.37 (fs), 0.38 (tt), 0.54 (ss) | schematic cells, extracted line loads; CI of 4f88757 |
+| read access budget, CLK to valid data with 0.3 ns kept for the drawn periphery's lines, ss at both temperatures | at most 3.7 ns | 3.66 ns at -40 C, 3.55 ns at 125 C | extracted, CI of 4f88757 |
 
 The drawn array (signoff/clads_array.toml): zero DRC errors, LVS match, and a far-cell write
 time of 0.22 ns (ff) to 0.49 ns (ss) against 1.5 ns on its extraction alone, timed from the WL's
-rise in its write pulse (CI of b7f2fed, SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array
+rise in its write pulse (CI of 4f88757, SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array
 48.0 um by 78.4 um (4,320 um2 with its ring), and layout/rules.py finds every N+ area within
 2.9 um of a substrate tie. The extracted lines are at most: BL 15.6 fF, WL 18.9 fF, VVSS
 12.9 fF, WWLA 21.8 fF, WWLB 19.6 fF.
@@ -157,20 +155,21 @@ block runs cover.
 The crossings of the supply, temperature and process ranges (`make crossings`, outside CI) are
 recorded in doc/crossings.rst. The last whole run, on 472a37f, ended with SIGNOFF PASS (wake on
 the extracted array, cell and slice on the schematic). The vok rows at all seven crossings and
-the wake bench at the two crossings added since were run alone on 816a491 (`signoff sim`), and
-each was met.
+the wake bench at the two crossings added since were run alone on the present detector, before
+the read-energy changes to the row, column and timing blocks (`signoff sim`, a version not kept),
+and each was met.
 
-Run times (CI of b7f2fed, eight runs sharing the machine and nothing else on it): the pattern
-runs took 52 minutes to the stop of tt pattern 1, 54 to the stop of tt pattern 0, 66 to the sf
-stop, 84 to the ss stop, and 81 (fs) and 84 (ff) to read back all 256 bits. A model bench run
-took 11 to 14 minutes, a read run of 180 ns 10 to 13, a write, column or retention run 5 to 7,
-a wake run about 3, a slice sample about 1.1 (150 samples, 167 minutes), a vok sample about
-4 s, the planted faults 11.1 minutes after the rest (the replica fault's read runs at ss), and
-the array's sign-off about 4. Together the spec runs held the eight cores for 111 minutes
-(about 890 core-minutes), so the whole CI run took 122.5 minutes, against the 120 that CI is
-given and the specification's 30-minute aim. The read bench now runs 140 ns, which takes about
-a fifth off the read runs and the planted faults; that was not run in a whole CI run. The CI
-run of 715b280 took 80 minutes on a faster machine.
+Run times (CI of 4f88757, eight runs sharing the machine and nothing else on it): the pattern
+runs took 61 minutes to the stop of tt pattern 1, 64 to the stop of tt pattern 0, 81 to the sf
+stop, 100 to the ss stop, and 97 (fs) and 99 (ff) to read back all 256 bits. A model bench run
+took 15 to 20 minutes, a read run 8 to 12, a write, column or retention run 6 to 8, a wake run 2
+to 3, a slice sample about 1.1 (150 samples, 163 minutes), a vok sample about 6 s, the planted
+faults 9.9 minutes after the rest (the replica fault's read runs at ss), and the array's
+sign-off about 4. Together the spec runs held the eight cores for 123.5 minutes (about 990
+core-minutes), so the whole CI run took 133.8 minutes, against the 120 that CI is given and the
+specification's 30-minute aim. The same pattern decks took 425 core-minutes in a CI run of the
+previous read bench on a faster machine, which took 122.5 minutes in all, and the CI run of
+715b280 took 80 minutes on a faster machine still.
 
 `signoff run --release` on 1350ace (not rerun since; a release run would take as long as a CI run, over two hours on this machine), both configurations side by side
 on a clean clone, with a `make records` run beside them for the first half hour:
