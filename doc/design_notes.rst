@@ -371,21 +371,21 @@ CI run over its two hours
    take 7.3 minutes after the rest. A CI run of the read-energy repair took 122.5 minutes: about
    890 core-minutes of spec runs in 111 minutes, then 11.1 minutes of planted faults, whose
    replica fault runs the read bench at ss on two cores while six stay idle. Its read bench then
-   ran 180 ns, now 140 ns (read energy with every Q pin moving, below). The 0.1 ns step limit sets
-   most time points of a deck where nothing moves: the model bench's periphery run at tt and 0.8 V
-   took 747 of its 1,288 accepted points in the first 60 ns, in sleep before the release (ngspice
-   with rusage, the deck cut at 60 and at 99 ns). The periphery runs now release SLEEP in the
-   second cycle, as the macro benches' power-up reset does, and end at 90 ns in place of 115: at
-   tt every periphery time moved by at most 3.5 ps and VDDP's 90% point by 16 ps, and the four
-   runs took 126 to 145 s against 146 to 167 s (ngspice, four decks side by side, against the
-   model bench's own runs of the 115 ns decks beside one other run). The wake bench ends with its
-   read cycle, 15.8 ns after the release, with the same wake at tt (7.956 ns, signoff sim). The CI
-   run of 4f88757, with both cuts and the 140 ns read bench, took 133.8 minutes on a slower
-   machine (the same six pattern decks took 502 core-minutes against 425): its spec runs held the
-   eight cores for 123.5 minutes, about 990 core-minutes (pattern 502, slice 163, model 103, read
-   56, write 41, retention 38, column 33, wake 18, vok 14, sleep 10), and the planted faults then
-   took 9.9 minutes. What is left to cut is the mismatch and pattern coverage itself, or the
-   machine. Not resolved (pending ci_time).
+   ran 180 ns, now 140 ns (read energy with every Q pin moving, below). In the model bench's
+   periphery decks, which spend most of their time in sleep, the 0.1 ns step limit sets most time
+   points: the run at tt and 0.8 V took 747 of its 1,288 accepted points in the first 60 ns, in
+   sleep before the release (ngspice with rusage, the deck cut at 60 and at 99 ns). The periphery
+   runs now release SLEEP in the second cycle, as the macro benches' power-up reset does, and end
+   at 90 ns in place of 115: at tt every periphery time moved by at most 3.5 ps and VDDP's 90%
+   point by 16 ps, and the four runs took 126 to 145 s against 146 to 167 s (ngspice, four decks
+   side by side, against the model bench's own runs of the 115 ns decks beside one other run). The
+   wake bench ends with its read cycle, 15.8 ns after the release, with the same wake at tt (7.956
+   ns, signoff sim). The CI run of 4f88757, with both cuts and the 140 ns read bench, took 133.8
+   minutes on a slower machine (the same six pattern decks took 502 core-minutes against 425): its
+   spec runs held the eight cores for 123.5 minutes, about 990 core-minutes (pattern 502, slice
+   163, model 103, read 56, write 41, retention 38, column 33, wake 18, vok 14, sleep 10), and the
+   planted faults then took 9.9 minutes. What is left to cut is the mismatch and pattern coverage
+   itself, or the machine. Not resolved (pending ci_time).
 
 Pattern runs stopping at the first read with KLU
    In the CI run of b5dcf43 (extracted array, KLU, 1 ns step limit) five of the six pattern runs
@@ -743,6 +743,18 @@ Read energy with every Q pin moving
 
 Open points
 -----------
+
+Read figures against the step limit
+   The read bench steps at most 0.1 ns. Copies of the read decks of the CI run of 4f88757, with
+   only the step limit changed and run with ngspice outside the sign-off, give these figures. At
+   ss -40 C the access is 3.558 ns at a 0.5 ns and at a 0.2 ns limit, 3.656 ns at 0.1 ns (the
+   bench), 3.595 ns at 0.05 ns and 3.545 ns at 0.025 ns. At tt it is 2.134, 2.163, 2.174 and 2.148
+   ns at 0.2, 0.1, 0.05 and 0.025 ns, and the read energy with every Q pin moving is 1.951, 1.958,
+   1.965 and 1.949 pJ. The figures do not settle smoothly as the step shrinks: they move by up to
+   0.11 ns in the access at ss and 16 fJ in the energy at tt. The bench's 0.1 ns access at ss is
+   the largest of the five, and every energy lies inside 2 pJ. A 0.2 ns limit would save little:
+   the tt deck took 578 s at 0.2 ns against 620 s at 0.1 ns, with six runs side by side. Not
+   resolved: the rows are read at 0.1 ns, and the spread is the figures' numerical uncertainty.
 
 False 1 on a read of 0
    In the first core the output latch was transparent while RD_EN was high, so a read of 0
