@@ -28,7 +28,7 @@ XPP3 pp REF VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNP1 sel_p sel_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; falls after sel
 XNP3 sel_p REF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPV2 VVSS sel_p VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; on VDD, so VVSS goes high when VDDP collapses
-XNV2 VVSS sel VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6  ; the read group's 4 currents at under 50 mV, all 16 after a refresh
+XNV2 VVSS sel VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6  ; the read group's 4 currents at under 50 mV; a first read after a refresh carries 16
 .ends
 
 .subckt clads_rows RA0 RA1 RA2 RA3 RA_N0 RA_N1 RA_N2 RA_N3 WL_EN STOP REF
