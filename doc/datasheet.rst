@@ -495,7 +495,12 @@ Power characteristics
 The specification holds read energy at tt only. The read bench reads words 0 and 63 in turn, so
 the address toggles, first with rows 0 and 15 all 0, where no Q pin moves, then with 1111
 written into word 63, so every Q pin moves on every read. read.energy_pj is the larger of the
-two, and both meet the 2 pJ limit at tt.
+two, and both meet the 2 pJ limit at tt. Counted with the charge that a read leaves for the next
+write, the limit is missed (failing): a read of word 0 right after a write took 1.972 pJ at tt,
+and the write after it 0.221 pJ more than a write after a read of 1111 (4.794 against 4.572 pJ),
+2.194 pJ in all (extracted; ``signoff sim`` at tt of the read bench with a write, a read of
+word 47, a write, a read of word 0 and a write added, on a copy of 166c069, the circuit of
+4f88757, not kept; design notes).
 
 Reliability
 -----------
@@ -757,6 +762,9 @@ Not met or not shown
   reason. The column, write, slow-clock and retention benches cover half-selected cells at
   every corner.
 - Read access stretch row at ss: 3.66 ns against 3.0 ns.
+- Read energy with the charge a read leaves for the next write: 2.194 pJ at tt against 2 pJ
+  (failing; a read of word 0 after a write, 1.972 pJ, and 0.221 pJ more on the next write's
+  refresh, which recharges the BLs that the read discharged). No row holds it yet.
 - Sleep current and retention at ss 125 C and at the crossings: not run.
 - Model Vmin at ss 125 C: bounded, not found. The per-bit read error is below 1e-6 at 0.70 V,
   the lowest supply that the model's block runs cover.

@@ -744,6 +744,18 @@ Read energy with every Q pin moving
 Open points
 -----------
 
+Read energy with the charge left for the next write
+   Only the selected group is precharged, so a read of 0 leaves its group's four BLs at 0 and the
+   next access to that group pays to recharge them. On a read stream the next read does, and the
+   read bench's first window counts one recharge a read. When a write comes next, its refresh
+   recharges them. With a write, a read of word 47 (1111), a write, a read of word 0 (0000) and a
+   write added after the read bench's last read (``signoff sim`` at tt on a copy of 166c069, the
+   circuit of 4f88757, not kept), the read of word 0 took 1.972 pJ at tt and the write after it
+   4.794 pJ against 4.572 pJ after the read of 1111: 0.221 pJ left for the write, 2.194 pJ in all,
+   over the 2 pJ limit (2.182 and 2.294 pJ at tt, -40 C and 125 C). Not resolved: no row holds
+   this count yet (pending read_energy_write_share); a fix must cut the read itself or the charge
+   that it leaves.
+
 Read figures against the step limit
    The read bench steps at most 0.1 ns. Copies of the read decks of the CI run of 4f88757, with
    only the step limit changed and run with ngspice outside the sign-off, give these figures. At

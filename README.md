@@ -102,6 +102,7 @@ Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.
 | sleep current, whole macro, CLK running, mean over 50 to 100 ns of a run that starts in sleep | at most 25 uA | 14.2 uA (ff); 7.8 fs, 4.9 tt, 4.4 sf, 4.4 ss | extracted, CI of 4f88757 |
 | read energy, a read of word 63 and one of word 0 with rows 0 and 15 all 0, so no Q pin moves, sequencer included | at most 2 pJ | 1.922 pJ at tt (met); 1.50 ss, 1.53 ss 125 C, 1.53 sf, 2.48 fs, 2.75 ff | extracted, CI of 4f88757 |
 | read energy, the same two reads after 1111 is written into word 63, so every Q pin moves (read.energy_pj is the larger) | at most 2 pJ | 1.958 pJ at tt (met); 1.52 ss, 1.56 ss 125 C, 1.55 sf, 2.52 fs, 2.80 ff | extracted, CI of 4f88757 |
+| read energy with the charge a read leaves for the next write: a read of word 0 right after a write, plus what the following write's refresh pays over a write after a read of 1111 | at most 2 pJ | 2.194 pJ at tt (missed, pending): 1.972 pJ for the read and 0.221 pJ on the write | extracted, `signoff sim` at tt of the read bench with that traffic added, on a copy of 166c069 (the circuit of 4f88757), not kept |
 | model read access against the transistor read, each corner | at most 15% | 0.57% tt, 0.66% ss, 0.41% ss 125 C, 0.48% sf, 0.73% fs, 0.86% ff | model bench: model fitted to block runs, transistor read on the extracted array; CI of 4f88757 |
 | lowest supply with a per-bit read error below 1e-6, ss 125 C (stretch) | at most 0.9 V | 0.70 V, the lowest supply the model covers (error 4e-70 at 1.08 V); the cold corners cross at 0.746 V (ss) and 0.739 V (sf) | model, CI of 4f88757 |
 | sequencer after the stock OpenROAD flow: worst setup or hold slack at the slow and fast libraries with a 5% derate, violations after routing | at least 0, 0, 0 | 0.0707 ns (slow, hold), 0.1403 ns (fast, hold), 0 | routed sequencer (OpenROAD, OpenSTA on its RC extraction), CI of 4f88757 |
