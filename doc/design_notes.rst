@@ -384,8 +384,34 @@ CI run over its two hours
    minutes on a slower machine (the same six pattern decks took 502 core-minutes against 425): its
    spec runs held the eight cores for 123.5 minutes, about 990 core-minutes (pattern 502, slice
    163, model 103, read 56, write 41, retention 38, column 33, wake 18, vok 14, sleep 10), and the
-   planted faults then took 9.9 minutes. What is left to cut is the mismatch and pattern coverage
-   itself, or the machine. Not resolved (pending ci_time).
+   planted faults then took 9.9 minutes.
+
+   Where a pattern run's time goes, from a copy of the pattern deck that ``signoff sim`` wrote
+   for b4df235 at tt, cut to 100 ns (the reset and seven writes) and run by ngspice with rusage
+   on a machine where a slice sample takes 33 s of CPU: 205 s of transient, 168 s of it in
+   loading the devices and 28 s in factoring; 7,505 Newton iterations over 1,604 time points
+   (330 of them rejected), 4.7 a point; 14,787 equations. The deck holds 4,211 MOS devices,
+   2,560 of them in the array and 552 in the sequencer, all PSP103 through OSDI, so a run is
+   bound by device evaluation, about 5 us a device and iteration. Eight copies side by side took
+   4.2 to 4.5 minutes each against 3.8 alone. Tried on that copy, and dropped: maxord = 3 or 4
+   (the same 7,505 iterations: ngspice raises the order only from 1 to 2); trtol = 10 (1,129
+   accepted points but 7,614 iterations); reltol = 2e-3 (6,065 iterations, with a looser
+   tolerance than every other bench's); the inputs changing on the clock's falling edge, so that
+   their breakpoints fall on the clock's own (6,988 iterations, 7% fewer, but every stop of the
+   pattern runs would move with the step history, and the inputs' 1 ns lead on the edge would no
+   longer be run). Trapezoidal integration took 5,619 iterations, 25% fewer, but on the whole
+   deck it stopped ss pattern 0 at 673.1 ns, in the first read, against 1,183.1 ns on Gear; at
+   tt it read the column bench's half-select excursion as 4.91% against 5.55%, the write bench's
+   gap between refresh and write word lines as 0.204 ns against 0.245 ns and its phase left
+   after the write as 1.396 ns against 1.485 ns, and two slice samples' replica margins as 0.422
+   and 0.398 ns against 0.454 and 0.408 ns (``signoff sim`` of copies of b4df235 with
+   ``method=trap``, not kept). The benches stay on Gear. The CI run of b4df235, with the circuits
+   and benches of 4f88757, took 79.1 minutes on that machine, with the same verdicts, figures and
+   pattern stops: its spec runs held the eight cores for 73.0 minutes, about 580 core-minutes
+   (pattern 297, slice 94, model 53), and the planted faults took 5.9 minutes. The same work thus
+   takes 1.7 times as long on the slower machine, over the 120 minutes that CI is given. What is
+   left to cut is the mismatch and pattern coverage itself, or the machine. Not resolved (pending
+   ci_time).
 
 Pattern runs stopping at the first read with KLU
    In the CI run of b5dcf43 (extracted array, KLU, 1 ns step limit) five of the six pattern runs

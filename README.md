@@ -86,7 +86,10 @@ rows "met on the schematic" because the periphery has no layout yet. Figures com
 with the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run of 4f88757
 (`.ci/run`, empty HOME, exit 0 in 133.8 minutes: pytest 146 passed, clads SIGNOFF OPEN with 40
 of 44 spec items passed and every failing item on the pending list, clads_array SIGNOFF PASS),
-unless a row names another run. That run took longer than the 120 minutes that CI is given.
+unless a row names another run. The clean-clone CI run of b4df235, with the same circuits and
+benches, gave the same verdicts and every figure of the tables below to the digit printed, and the
+same pattern stops, in 79.1 minutes on a faster machine; the run of 4f88757 took longer than the
+120 minutes that CI is given.
 
 Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.32 V 125 C.
 
@@ -170,7 +173,13 @@ sign-off about 4. Together the spec runs held the eight cores for 123.5 minutes 
 core-minutes), so the whole CI run took 133.8 minutes, against the 120 that CI is given and the
 specification's 30-minute aim. The same pattern decks took 425 core-minutes in a CI run of the
 previous read bench on a faster machine, which took 122.5 minutes in all, and the CI run of
-715b280 took 80 minutes on a faster machine still.
+715b280 took 80 minutes on a faster machine still. The CI run of b4df235 (the same circuits and
+benches as 4f88757) took 79.1 minutes in all on a machine where a slice sample takes 33 s of CPU
+alone: the pattern runs 38.1 and 37.1 minutes to the stops of tt pattern 0 and 1, 46.9 to the sf
+stop, 59.0 to the ss stop, 57.5 (fs) and 58.3 (ff) to read back all 256 bits; the spec runs
+held the eight cores for 73.0 minutes (about 580 core-minutes: pattern 297, slice 94, model 53,
+read 37, write 26, retention 25, column 19, wake 11, vok 8, sleep 6), and the planted faults took
+5.9 minutes after them.
 
 `signoff run --release` on 1350ace (not rerun since; a release run would take as long as a CI run, over two hours on this machine), both configurations side by side
 on a clean clone, with a `make records` run beside them for the first half hour:
