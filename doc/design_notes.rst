@@ -399,7 +399,8 @@ CI run over its two hours
    tolerance than every other bench's); the inputs changing on the clock's falling edge, so that
    their breakpoints fall on the clock's own (6,988 iterations, 7% fewer, but every stop of the
    pattern runs would move with the step history, and the inputs' 1 ns lead on the edge would no
-   longer be run). Trapezoidal integration took 5,619 iterations, 25% fewer, but on the whole
+   longer be run). Trapezoidal integration took 5,619 iterations, 25% fewer (the 14% above is CPU time on
+   the 150 ns cut), but on the whole
    deck it stopped ss pattern 0 at 673.1 ns, in the first read, against 1,183.1 ns on Gear; at
    tt it read the column bench's half-select excursion as 4.91% against 5.55%, the write bench's
    gap between refresh and write word lines as 0.204 ns against 0.245 ns and its phase left

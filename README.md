@@ -163,35 +163,28 @@ the wake bench at the two crossings added since were run alone on the present de
 the read-energy changes to the row, column and timing blocks (`signoff sim`, a version not kept),
 and each was met.
 
-Run times (CI of 4f88757, eight runs sharing the machine and nothing else on it): the pattern
-runs took 61 minutes to the stop of tt pattern 1, 64 to the stop of tt pattern 0, 81 to the sf
-stop, 100 to the ss stop, and 97 (fs) and 99 (ff) to read back all 256 bits. A model bench run
-took 15 to 20 minutes, a read run 8 to 12, a write, column or retention run 6 to 8, a wake run 2
-to 3, a slice sample about 1.1 (150 samples, 163 minutes), a vok sample about 6 s, the planted
-faults 9.9 minutes after the rest (the replica fault's read runs at ss), and the array's
-sign-off about 4. Together the spec runs held the eight cores for 123.5 minutes (about 990
-core-minutes), so the whole CI run took 133.8 minutes, against the 120 that CI is given and the
-specification's 30-minute aim. The same pattern decks took 425 core-minutes in a CI run of the
-previous read bench on a faster machine, which took 122.5 minutes in all, and the CI run of
-715b280 took 80 minutes on a faster machine still. The CI run of b4df235 (the same circuits and
-benches as 4f88757) took 79.1 minutes in all on a machine where a slice sample takes 33 s of CPU
-alone: the pattern runs 38.1 and 37.1 minutes to the stops of tt pattern 0 and 1, 46.9 to the sf
-stop, 59.0 to the ss stop, 57.5 (fs) and 58.3 (ff) to read back all 256 bits; the spec runs
-held the eight cores for 73.0 minutes (about 580 core-minutes: pattern 297, slice 94, model 53,
-read 37, write 26, retention 25, column 19, wake 11, vok 8, sleep 6), and the planted faults took
-5.9 minutes after them.
+Run times (CI of b4df235, the circuits and benches of 4f88757, eight runs sharing the machine and
+nothing else on it, a machine where a slice sample takes 33 s of CPU alone): the pattern runs took
+38.1 and 37.1 minutes to the stops of tt pattern 0 and 1, 46.9 to the sf stop, 59.0 to the ss
+stop, and 57.5 (fs) and 58.3 (ff) to read back all 256 bits. The spec runs held the eight cores
+for 73.0 minutes (about 580 core-minutes: pattern 297, slice 94, model 53, read 37, write 26,
+retention 25, column 19, wake 11, vok 8, sleep 6), the planted faults took 5.9 minutes after them
+(the replica fault's read runs at ss), and the whole CI run 79.1 minutes, inside the 120 that CI
+is given and over the specification's 30-minute aim. The same work took 133.8 minutes in the CI
+run of 4f88757 on a slower machine (the pattern runs 502 core-minutes, the slice samples 163),
+over the 120 minutes.
 
-`signoff run --release` on 1350ace (not rerun since; a release run would take as long as a CI run, over two hours on this machine), both configurations side by side
-on a clean clone, with a `make records` run beside them for the first half hour:
+`signoff run --release` on b4df235, the commit that CI ran, both configurations side by side on a
+clean clone with nothing else on the machine:
 
 | configuration | last line | time |
 |---|---|---|
-| signoff/clads_array.toml | `SIGNOFF PASS clads_array: 6 passed; not applicable: lef, rebuilt, goals` | 12 minutes |
-| signoff/clads.toml | `SIGNOFF FAIL clads (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | 69 minutes |
+| signoff/clads_array.toml | `SIGNOFF PASS clads_array: 6 passed; not applicable: lef, rebuilt, goals` | 2.3 minutes |
+| signoff/clads.toml | `SIGNOFF FAIL clads (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | 87.7 minutes |
 
-The release run of the macro failed on the five spec items that the pending list held open
-(the four pattern rows and read energy), with 30 of 35 passed and the same figures as the CI run
-of 1350ace.
+The release run of the macro failed on the four spec items that the pending list holds open, the
+pattern rows that the ngspice stop leaves without a value (40 of 44 passed, the planted faults 3
+of 3), with every value the same as in the CI run of b4df235.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
