@@ -10,8 +10,8 @@ The cell and its write assist follow Sinha and Islam, "Low-power half-select fre
 10 transistor SRAM cell", Microsystem Technologies, 2016 (Sections 3.1, 3.2 and 4).
 
 Every access ends by itself. A replica of the read path ends the read's word line and clocks the
-output latches once, and a write runs a refresh of every cell's internal node X, then a
-self-timed pulse on WWLA or WWLB with the BL pull-down. A slower clock, a longer high phase or a
+output latches once, and a write runs a refresh of the internal node X of every cell in the
+written column group, then a self-timed pulse on WWLA or WWLB with the BL pull-down. A slower clock, a longer high phase or a
 clock stopped in either phase therefore changes no data and no output.
 
 .. list-table::
@@ -41,8 +41,8 @@ Block diagram
    | clads_seq: input registers, access clock gates, sleep        |
    | handshake (rtl/clads_seq.sv on sg13g2_stdcell)               |
    +----+-------------+----------------------+--------------------+--+
-        | RA RA_N     | PRE_B WL_EN WR_EN     | SLP
-        | CA WD       | RD_EN                 |
+        | RA RA_N     | WL_EN WR_EN RD_EN     | SLP
+        | CA WD       |                       |
    +----v-------------v----------------------v-----------------------+
    | clads_core                                                      |
    |   clads_rows     NAND predecode, WL and VVSS drivers            |
@@ -156,8 +156,9 @@ Read
    clocked feedback inverter.
 
 Write
-   A write starts in its own high phase. Every WL rises for the refresh while the BLs stay
-   precharged and every VVSS stays at VDD, and falls when the refresh ends. The addressed WL then
+   A write starts in its own high phase. Every WL rises for the refresh while the four BLs of
+   the written column group are precharged and every VVSS stays at VDD, and falls when the
+   refresh ends. The addressed WL then
    rises again together with WWLA (write 0) or WWLB (write 1) and the BL pull-down of the
    selected column of each bit, for a self-timed pulse. The half-selected cells of the written
    columns lose their pull-up only for that pulse, whatever the clock period. The write time is

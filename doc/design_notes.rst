@@ -768,20 +768,82 @@ Read energy with every Q pin moving
    column address then holds: 1.740 pJ at tt (the present read bench with that change, ``signoff
    sim`` at tt, not kept). The traffic that toggles every address bit stays the larger.
 
+Read energy with reads between writes
+   A read precharges only its own column group, but its word line discharges every precharged BL
+   of its row through the row's cells that hold 0, and a write's refresh precharged all sixteen
+   BLs. Each read between writes therefore left up to twelve lines for the next refresh to
+   recharge, which the read bench's reads alone never showed. The read bench now also runs two
+   writes of 1111 over 0000 into words 21 and 41 (column select 1, rows 5 and 10 holding 1
+   elsewhere) back to back, and the same two writes with a read of an all-0 row after each
+   (words 12 and 51, column selects 0 and 3). Each window holds whole cycles and follows a cycle
+   of its own kind. read.energy_mixed_pj is the difference per read, and read.energy_pj the
+   largest of the three traffics. On the circuit of 4f88757 the reads between writes cost
+   2.128 pJ each at tt, over the 2 pJ limit.
+
+   Three changes were tried, each with the read bench at tt and at ss (``signoff sim``,
+   extracted array):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - read energy at tt, Q still, pJ
+        - Q moving, pJ
+        - reads between writes, pJ
+        - read access at ss -40 C and 125 C, ns
+      * - before
+        - 1.923
+        - 1.956
+        - 2.128
+        - 3.656, 3.548 (CI of 4f88757)
+      * - the refresh precharges only the written group
+        - 1.921
+        - 1.959
+        - 2.011
+        - not run
+      * - and the read and write clock gates on CLK, without PRE_B
+        - 1.853
+        - 1.885
+        - 1.965
+        - 3.626, 3.540
+      * - and the rows' VVSS pull-down at 8 um
+        - 1.843
+        - 1.876
+        - 1.960
+        - 3.638, 3.556
+
+   Only the written group's X nodes can be joined to a floating storage node by the write's
+   WWLA or WWLB, so the other groups' BLs may float during the refresh. Every WL still rises, and
+   the cells that hold 0 charge those BLs from VVSS through MN6 and MN5 towards VDD less a
+   threshold, which the next read of an all-0 row discharges again. That share stays, and it is
+   why the mixed traffic costs 0.11 pJ more than the reads alone. The read and write clock gates
+   now take CLK itself, as the access gate did, with READY's register in their enables, and the
+   timing block times the replica's precharge and event reset from RD_EN. So the rise gate and
+   the PRE_B buffer, which toggled on every edge, are gone, with 0.07 pJ on every traffic. RD_EN
+   and WR_EN come one gate earlier. The smaller VVSS pull-down saved 10 fJ on the reads alone
+   and 5 fJ between writes for 12 to 16 ps of access at ss, and was not kept.
+
+   Kept: 1.853, 1.885 and 1.965 pJ at tt, 35 fJ inside the limit on the mixed traffic and
+   115 fJ with every Q pin moving. Two margins moved without a row to hold them. The sleep
+   current at ff is 16.1 uA (14.2 uA), since two more clock gates see CLK in sleep. With the 4.5
+   ns minimum high phase the addressed WL of a write is down only 0.005 ns before the clock falls
+   at ss (0.023 ns before, write bench). The refresh now starts 0.2 ns earlier, but the replica
+   decode reaches the refresh check 0.07 ns later, and the refresh, which waits for that check,
+   ends 0.045 ns later (the write deck at ss with its internal nodes saved, run with ngspice on
+   both circuits). The write bench at ss and ff, the column bench at every
+   corner, the read bench at every corner, the wake and retention benches at ss, the slow-clock
+   and sleep benches at ff and the slice at ff and ss were run on the change before it went in
+   (``signoff sim``), as were the planted replica fault's read runs at ss (4.08 ns, caught) and
+   the logic fault (25,719 failures).
+
+   The column bench now reads through column select 1 between its write of 1 and its last write
+   of 0 in column 0, so that write's refresh precharges column 0's BLs, left at 0 V by the write
+   of 1, only once SEL0 has risen again: 4.71% (ss) to 5.86% (ff), no wrong bit. A first form
+   with a read after every write stopped at ff with "timestep too small" 1.2 ns after a read
+   edge, the ngspice stop of the pattern runs.
+
 Open points
 -----------
-
-Read energy with the charge left for the next write
-   Only the selected group is precharged, so a read of 0 leaves its group's four BLs at 0 and the
-   next access to that group pays to recharge them. On a read stream the next read does, and the
-   read bench's first window counts one recharge a read. When a write comes next, its refresh
-   recharges them. With a write, a read of word 47 (1111), a write, a read of word 0 (0000) and a
-   write added after the read bench's last read (``signoff sim`` at tt on a copy of 166c069, the
-   circuit of 4f88757, not kept), the read of word 0 took 1.972 pJ at tt and the write after it
-   4.794 pJ against 4.572 pJ after the read of 1111: 0.221 pJ left for the write, 2.194 pJ in all,
-   over the 2 pJ limit (2.182 and 2.294 pJ at tt, -40 C and 125 C). Not resolved: no row holds
-   this count yet (pending read_energy_write_share); a fix must cut the read itself or the charge
-   that it leaves.
 
 Read figures against the step limit
    The read bench steps at most 0.1 ns. Copies of the read decks of the CI run of 4f88757, with

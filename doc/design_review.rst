@@ -30,8 +30,8 @@ built yet is listed in the pending list of the sign-off configuration.
        Q = 1, and X also leaks low when hot. The next write of 0 in the column cuts the pull-up
        of Q and joins the floating Q to X, a drop of 12 to 18% of VDD.
      - X refresh: at the start of every write (first planned in the clock-low phase before it,
-       moved into the write's own high phase by C4), REF raises every WL with the BLs
-       precharged and every VVSS held at VDD, so each X sits at VDD minus a threshold. VVSS
+       moved into the write's own high phase by C4), REF raises every WL with the written
+       group's BLs precharged and every VVSS held at VDD, so each X sits at VDD minus a threshold. VVSS
        drivers have their own enable (row select and WL_EN). REF never overlaps WR_EN.
      - ``pattern`` at every corner (half_select), the directed ``column`` bench at every corner
        (writes of 1 and 0 back to back in one column, victims holding 1, X from its operating

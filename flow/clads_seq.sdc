@@ -41,7 +41,7 @@ set_load 0.0137 [get_ports READY]
 # follows the SLEEP pin through the register's reset, which is not timed.
 set budget 2.0
 set registered [get_ports {RA[*] RA_N[*] CA[*] WD[*]}]
-set gated [get_ports {WL_EN WR_EN RD_EN PRE_B}]
+set gated [get_ports {WL_EN WR_EN RD_EN}]
 
 set_output_delay -clock clk -max [expr {$period - $budget}] $registered
 set_output_delay -clock clk -min 0.0 $registered
@@ -55,7 +55,7 @@ set_output_delay -clock clk -clock_fall -max [expr {$period - $budget}] [get_por
 set_output_delay -clock clk -clock_fall -min 0.0 [get_ports SLP]
 
 # Each load is the gate width that the port drives in the core (an inverter input in most
-# blocks, 0.8 to 3.7 um, and two predecoder NAND inputs, up to 3.6 um, on RA and RA_N) at
+# blocks, 0.8 to 2.3 um, and two predecoder NAND inputs, up to 3.6 um, on RA and RA_N) at
 # 1.54 fF/um, the input capacitance of sg13g2_inv_1 over its gate width, plus 10 fF of wire.
 # The periphery is not drawn yet, and 10 fF is what the wire estimate gives each timing block
 # output that runs to the rows, columns and sense.
@@ -63,5 +63,4 @@ set_load 0.0156 [get_ports {RA[*] RA_N[*]}]
 set_load 0.0114 [get_ports {WL_EN WR_EN SLP}]
 set_load 0.0112 [get_ports {CA[*]}]
 set_load 0.0135 [get_ports {WD[*]}]
-set_load 0.0126 [get_ports RD_EN]
-set_load 0.0157 [get_ports PRE_B]
+set_load 0.0135 [get_ports RD_EN]

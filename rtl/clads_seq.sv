@@ -11,7 +11,6 @@ module clads_seq (
   output logic [3:0] RA_N,
   output logic [1:0] CA,
   output logic [3:0] WD,
-  output logic       PRE_B,
   output logic       WL_EN,
   output logic       WR_EN,
   output logic       RD_EN,
@@ -21,7 +20,6 @@ module clads_seq (
 
   logic clk_n;
   logic fall_clk;      // rises at each falling CLK edge that fall_en lets through
-  logic rise_clk;      // CLK while open to accesses, low in sleep
   logic awake;         // low in sleep, high again as soon as SLEEP falls
   logic fall_en;       // the next falling edge can change SLP or open_q
   logic open_q;        // the next rising edge may carry an access
@@ -29,19 +27,16 @@ module clads_seq (
   logic access_clk, write_clk, read_clk;
 
   // REGISTER CLOCKS
-  // Only these two gates see CLK in sleep. The falling-edge gate latches while CLK is high, so a
-  // release up to a setup time before a falling edge clocks the sleep registers on that edge.
-  // It opens only for an edge that can change them: in sleep until SLP is set, awake until
-  // open_q is set, so an open macro's sleep registers see no clock. SLEEP itself selects, to
-  // keep the slow clear of SLP out of that setup.
-  // The access gates hang from rise_clk, which is low in sleep, so their latches stay open and
-  // hold no stale enable from power-up.
+  // The falling-edge gate latches while CLK is high, so a release up to a setup time before a
+  // falling edge clocks the sleep registers on that edge. It opens only for an edge that can
+  // change them: in sleep until SLP is set, awake until open_q is set, so an open macro's sleep
+  // registers see no clock. SLEEP itself selects, to keep the slow clear of SLP out of that
+  // setup.
   assign awake = ~(SLP & SLEEP);
   assign fall_en = SLEEP ? ~SLP : ~open_q;
 
   sg13g2_inv_1  u_clock_inv (.Y(clk_n), .A(CLK));
   sg13g2_lgcp_1 u_fall_gate (.GCLK(fall_clk), .CLK(clk_n), .GATE(fall_en));
-  sg13g2_lgcp_1 u_rise_gate (.GCLK(rise_clk), .CLK(CLK), .GATE(open_q));
 
   // SLEEP AND READY
   // SLP is set by a falling edge that finds SLEEP high and is cleared by the SLEEP pin itself.
@@ -69,16 +64,16 @@ module clads_seq (
   assign read_en   = REN & ~WEN;
   assign access_en = write_en | read_en;
 
-  // The word-line gate takes CLK itself, one gate less on the read path, at the cost of its
-  // clock pin toggling in sleep.
+  // The three gates take CLK itself, one gate less on the access paths and no clock buffer
+  // toggling on every edge, at the cost of their clock pins toggling in sleep. open_q in each
+  // enable keeps them shut there.
   sg13g2_lgcp_1 u_access_gate (.GCLK(access_clk), .CLK(CLK), .GATE(access_en & open_q));
-  sg13g2_lgcp_1 u_write_gate (.GCLK(write_clk), .CLK(rise_clk), .GATE(write_en));
-  sg13g2_lgcp_1 u_read_gate (.GCLK(read_clk), .CLK(rise_clk), .GATE(read_en));
+  sg13g2_lgcp_1 u_write_gate (.GCLK(write_clk), .CLK(CLK), .GATE(write_en & open_q));
+  sg13g2_lgcp_1 u_read_gate (.GCLK(read_clk), .CLK(CLK), .GATE(read_en & open_q));
 
   sg13g2_buf_2 u_wl_buf (.X(WL_EN), .A(access_clk));
   sg13g2_buf_2 u_wr_buf (.X(WR_EN), .A(write_clk));
   sg13g2_buf_1 u_rd_buf (.X(RD_EN), .A(read_clk));
-  sg13g2_buf_1 u_pre_buf (.X(PRE_B), .A(rise_clk));
   sg13g2_buf_2 u_ready_buf (.X(READY), .A(open_q));
 
   // ADDRESS AND DATA REGISTERS

@@ -30,16 +30,16 @@ XPWD PDN WSEL_N VDDP VDDP sg13_lv_pmos w=2u l=0.13u ; 4 pull-down gates
 XNWD PDN WSEL_N VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * BL PRECHARGE
-* A read precharges only the selected group, inside the window, and the refresh every group.
-* The write select holds the precharge off while the group's pull-down is on, so the BL
-* precharge never fights an open write path.
+* Only the selected group precharges, in a read's window and in the refresh. The write select
+* holds the precharge off while the group's pull-down is on, so the BL precharge never fights
+* an open write path.
 XPHA PCH WSEL_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XPHD PCH SEL VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XPHB PCH REF ph VDDP sg13_lv_pmos w=4u l=0.13u ng=2       ; series pair ends the window as VVSS falls
 XPHC ph PRECHARGE VDDP VDDP sg13_lv_pmos w=2u l=0.13u ng=2 ; PRECHARGE reaches all four groups, so its gates are small
-XPHD ph SEL VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XNHA PCH PRECHARGE nh VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 ; 4 precharge gates, three in series
+XNHC PCH REF nh VSS sg13_lv_nmos w=1u l=0.13u
 XNHB nh SEL ns VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XNHC PCH REF ns VSS sg13_lv_nmos w=1u l=0.13u
 XNHD ns WSEL_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 .ends
 

@@ -1,6 +1,6 @@
 * clads_core
 
-.subckt clads_core RA0 RA1 RA2 RA3 RA_N0 RA_N1 RA_N2 RA_N3 CA0 CA1 WD0 WD1 WD2 WD3 PRE_B WL_EN WR_EN RD_EN SLP
+.subckt clads_core RA0 RA1 RA2 RA3 RA_N0 RA_N1 RA_N2 RA_N3 CA0 CA1 WD0 WD1 WD2 WD3 WL_EN WR_EN RD_EN SLP
 + Q0 Q1 Q2 Q3 VOK VDD VSS
 
 * ROWS
@@ -22,7 +22,7 @@ Xcolumns CA0 CA1 WD0 WD1 WD2 WD3 write ref
 Xsense SN0 SN1 SN2 SN3 precharge RD_EN capture_n Q0 Q1 Q2 Q3 VDD VDDP VSS clads_sense
 
 * TIMING
-Xtiming WR_EN RD_EN PRE_B en_d ref write stop capture_n wgo precharge
+Xtiming WR_EN RD_EN en_d ref write stop capture_n wgo precharge
 + dec replica_wl replica_vvss replica_bl VDD VDDP VSS clads_timing
 
 * POWER

@@ -1,6 +1,6 @@
 * clads_timing
 
-.subckt clads_timing WR_EN RD_EN PRE_B EN_D REF WRITE STOP CAPTURE_N WGO PRECHARGE
+.subckt clads_timing WR_EN RD_EN EN_D REF WRITE STOP CAPTURE_N WGO PRECHARGE
 + DEC REPLICA_WL REPLICA_VVSS REPLICA_BL VDD VDDP VSS
 
 * INPUT BUFFERS
@@ -8,14 +8,10 @@ XPWA wr_n WR_EN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNWA wr_n WR_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPWB wr wr_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XNWB wr wr_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPRA rd_n RD_EN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNRA rd_n RD_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPRA rd_n RD_EN VDDP VDDP sg13_lv_pmos w=1u l=0.13u ; also the replica precharge and the event reset
+XNRA rd_n RD_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPRB rd rd_n VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u ; replica row NAND, as a row's HIGH input
 XNRB rd rd_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPPA pre_n PRE_B VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-XNPA pre_n PRE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPPB pre pre_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-XNPB pre pre_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * REPLICA DECODE
 * A half-size copy of a RA1 RA0 predecode gate and its four row NAND loads, from EN_D delayed as
@@ -72,14 +68,14 @@ XIDLE2 REPLICA_BL VSS VSS VSS sg13_lv_nmos w=11u l=0.13u ng=22
 
 XPRE REPLICA_BL pch VDD VDD sg13_lv_pmos w=1u l=0.13u ; on VDD as the real precharge
 XPD REPLICA_BL VSS VSS VSS sg13_lv_nmos w=1u l=0.13u  ; idle write pull-down, as on a real BL
-XPPC pch pre_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u         ; as a group precharge gate
-XNPC pch pre_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPPC pch rd_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u          ; as a group precharge gate
+XNPC pch rd_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * REPLICA SENSE
 * The mux gate is VDDP: on while awake, off when VDDP collapses in sleep.
 XMUX REPLICA_BL VDDP replica_sn VSS sg13_lv_nmos w=1u l=0.13u
 XMUXI replica_sn VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 ; the three other mux junctions on a sense node
-XPRS replica_sn pre VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u      ; a copy of a sense node (clads_sense_node)
+XPRS replica_sn rd VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u      ; a copy of a sense node (clads_sense_node)
 XKEEP replica_sn replica_out VDDP VDDP sg13_lv_pmos w=0.15u l=2u
 XPSK replica_out replica_sn VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u
 XNSK replica_out replica_sn VSS VSS sg13_lv_nmos w=0.15u l=0.5u
@@ -92,9 +88,9 @@ XNEA fire_n replica_out VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPEB fire fire_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XNEB fire fire_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-XPF1 fired_s pre_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+XPF1 fired_s rd_n VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XPF2 fired fired_n fired_s VDDP sg13_lv_pmos w=1u l=0.13u
-XNF1 fired pre_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNF1 fired rd_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNF2 fired fired_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPF3 fired_ns fire VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 XPF4 fired_n fired fired_ns VDDP sg13_lv_pmos w=1u l=0.13u

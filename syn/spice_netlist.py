@@ -8,7 +8,7 @@ from pathlib import Path
 PORTS = (["CLK"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(4)]
          + ["REN", "WEN", "SLEEP"] + [f"RA{i}" for i in range(4)]
          + [f"RA_N{i}" for i in range(4)] + ["CA0", "CA1"]
-         + [f"WD{i}" for i in range(4)] + ["PRE_B", "WL_EN", "WR_EN", "RD_EN", "SLP", "READY"])
+         + [f"WD{i}" for i in range(4)] + ["WL_EN", "WR_EN", "RD_EN", "SLP", "READY"])
 SUPPLIES = ["VDD", "VSS"]
 
 

@@ -270,11 +270,15 @@ NEAR_WORD = 0  # row 0, column select 0: every address bit differs from the far 
 SAME_COLUMN_WORD = 47  # row 11, column select 3
 MOVING_DATA = (1, 1, 1, 1)  # written into the far word for the reads that move every Q pin
 ENERGY_READS = 2  # one read of each word
+# Mixed traffic: writes alternating between two words of column select 1 in rows that hold 1
+# elsewhere, and reads alternating between two all-0 rows read through column selects 0 and 3
+WRITE_WORDS = (21, 41)  # rows 5 and 10
+MIXED_READ_WORDS = (12, 51)  # rows 3 and 12
 
 
 def read_cycles():
     """Reads alternating between words 0 and 63, then 47 twice and 63 again, then 1111 written
-    into word 63 and the alternation again.
+    into word 63 and the alternation again, then writes with and without reads between them.
 
     Rows 0 and 15 start with 0 in every cell, so each read of the first alternation discharges
     the four BLs of its group while the Q pins stay at 0000, and every address line and
@@ -282,12 +286,25 @@ def read_cycles():
     the far column reads 1 after 0 (47 after 0), 1 after 1 and 0 after 1 (63 after 47). After
     the write, row 15 holds 0 but for word 63, so the second alternation moves all four Q pins
     every read.
+
+    A read discharges the precharged BLs of every group through the 0 cells of its row, and a
+    write's refresh charges them again, so reads between writes also cost the write stream
+    (design review F2). Two writes back to back and the same two writes with an all-0 read
+    after each are counted over whole cycles, each after a cycle of its own kind.
     """
     state = base_state()
     for column in range(COLUMNS):
         state[0][column] = 0
         state[15][column] = 0
     preset(state, SAME_COLUMN_WORD, (1, 1, 1, 1))
+    for word in WRITE_WORDS:
+        row, _ = split_word(word)
+        state[row] = [1] * COLUMNS
+    for word in MIXED_READ_WORDS:
+        row, _ = split_word(word)
+        state[row] = [0] * COLUMNS
+    zeros, ones = (0, 0, 0, 0), (1, 1, 1, 1)
+    preset(state, WRITE_WORDS[0], zeros)
     cycles = reset_cycles()
     first = len(cycles)
     alternation = [Cycle("read", NEAR_WORD), Cycle("read", FAR_WORD), Cycle("read", NEAR_WORD)]
@@ -296,13 +313,27 @@ def read_cycles():
     cycles += [Cycle("read", SAME_COLUMN_WORD), Cycle("read", SAME_COLUMN_WORD),
                Cycle("read", FAR_WORD), Cycle("write", FAR_WORD, MOVING_DATA)]
     moving = len(cycles)
-    cycles += [Cycle(cycle.op, cycle.word) for cycle in alternation] + [Cycle("idle")]
+    cycles += [Cycle(cycle.op, cycle.word) for cycle in alternation]
+
+    # Each window writes 1111 over 0000 into both words
+    cycles.append(Cycle("write", WRITE_WORDS[1], zeros))
+    writes = len(cycles)
+    cycles += [Cycle("write", word, ones) for word in WRITE_WORDS]
+    for data in (zeros, ones):
+        if data == ones:
+            mixed = len(cycles)
+        for word, read in zip(WRITE_WORDS, MIXED_READ_WORDS):
+            cycles += [Cycle("write", word, data), Cycle("read", read)]
+    cycles.append(Cycle("idle"))
+
     # Energy over the reads after the first of each alternation, each of which finds the other
     # word's address in the registers. A read's share starts with its own input change, so the
     # window holds two changes of every address bit.
     times, _ = starts(cycles)
     windows = {name: (times[index + 1] - SETUP, times[index + 1 + ENERGY_READS] - SETUP)
                for name, index in (("static", first), ("moving", moving))}
+    windows["writes"] = (times[writes] - SETUP, times[writes + ENERGY_READS] - SETUP)
+    windows["mixed"] = (times[mixed] - SETUP, times[mixed + 2 * ENERGY_READS] - SETUP)
     return cycles, state, access, windows
 
 
@@ -324,10 +355,15 @@ def read_bench():
     worst = nested("max", names)
     measures += f".meas tran access_ns param='1e9*{worst}'\n"
     for name, (begin, end) in windows.items():
-        measures += (f".meas tran {name}_charge integ i(VDD) from={begin:.1f}n to={end:.1f}n\n"
-                     f".meas tran energy_{name}_pj param='-1e12*{name}_charge*vdd/"
+        measures += f".meas tran {name}_charge integ i(VDD) from={begin:.1f}n to={end:.1f}n\n"
+    for name in ("static", "moving"):
+        measures += (f".meas tran energy_{name}_pj param='-1e12*{name}_charge*vdd/"
                      f"{ENERGY_READS}'\n")
-    measures += ".meas tran energy_pj param='max(energy_static_pj,energy_moving_pj)'\n"
+    # What the reads add to the same two writes
+    measures += (f".meas tran energy_mixed_pj param='-1e12*(mixed_charge-writes_charge)*vdd/"
+                 f"{ENERGY_READS}'\n")
+    measures += (".meas tran energy_pj param='max(max(energy_static_pj,energy_moving_pj),"
+                 "energy_mixed_pj)'\n")
     # Read path of bit 3 for the datasheet's waveform
     path = [f"v({CORE}.{node})" for node in ("wl15", "vvss15", "bl15", "sn3", "replica_bl",
                                               "capture_n")]
@@ -415,16 +451,20 @@ def read_split_bench():
             taps.append((block, tap.lower(), source.lower()))
     for window, (begin, end) in windows.items():
         suffix = "" if window == "static" else f"_{window}"
-        vddp_terms = []
         for block, tap, source in taps:
             measures += (f".meas tran q_{tap}{suffix} integ i({source}) from={begin:.1f}n "
                          f"to={end:.1f}n\n")
-            if tap.startswith("vtapp"):
-                vddp_terms.append(f"q_{tap}{suffix}")
+    # The mixed traffic's share is what its window takes over the same writes alone
+    for suffix in ("", "_moving", "_mixed"):
+        def charge(tap):
+            if suffix == "_mixed":
+                return f"(q_{tap}_mixed-q_{tap}_writes)"
+            return f"q_{tap}{suffix}"
+        vddp_terms = [charge(tap) for _, tap, _ in taps if tap.startswith("vtapp")]
         for block in SPLIT_BLOCKS:
-            terms = "+".join(f"q_{tap}{suffix}" for owner, tap, _ in taps if owner == block)
+            terms = "+".join(charge(tap) for owner, tap, _ in taps if owner == block)
             if block == "power":
-                terms = f"q_vtap_power{suffix}-({'+'.join(vddp_terms)})"
+                terms = f"{charge('vtap_power')}-({'+'.join(vddp_terms)})"
             measures += (f".meas tran {block}{suffix}_pj param='1e12*({terms})*vdd/"
                          f"{ENERGY_READS}'\n")
         parts = "+".join(f"{block}{suffix}_pj" for block in SPLIT_BLOCKS)
@@ -522,8 +562,13 @@ def write_bench():
     return text, schedule(cycles, state)
 
 
-def column_cycles(high=HIGH, low=PERIOD - HIGH, count=4):
-    """Design review R1: writes of 1 and 0 back to back in column 0, its other cells holding 1."""
+def column_cycles(high=HIGH, low=PERIOD - HIGH, count=4, between=None):
+    """Design review R1: writes of 1 and 0 back to back in column 0, its other cells holding 1.
+
+    `between` puts a read of another column select before the last write, a write of 0 after a
+    write of 1. Its refresh then precharges column 0's BLs, which the write of 1 left at 0 V, only
+    once its own select has risen again (design review F2).
+    """
     state = base_state()
     for row in range(ROWS):
         for bit in range(BITS):
@@ -533,13 +578,15 @@ def column_cycles(high=HIGH, low=PERIOD - HIGH, count=4):
     cycles = reset_cycles()
     for index in range(count):
         data = (1, 1, 1, 1) if index % 2 == 0 else (0, 0, 0, 0)
+        if between is not None and index == count - 1:
+            cycles.append(Cycle("read", between, high=high, low=low))
         cycles.append(Cycle("write", 4 * index, data, high=high, low=low))
     cycles += [Cycle("read", 16), Cycle("idle")]
     return cycles, state
 
 
 def column_bench():
-    cycles, state = column_cycles()
+    cycles, state = column_cycles(between=9)  # row 2, column select 1
     saves = pin_saves() + storage_nodes()
     text = deck("column half-select bench", cycles, state, "", saves, raw="column.raw")
     return text, schedule(cycles, state)

@@ -34,12 +34,9 @@ FIRST = 2.0  # ns, first rising edge
 REGISTERS = [("ra0", "a2", "access_clk"), ("ra1", "a3", "access_clk"), ("ra2", "a4", "access_clk"),
              ("ra3", "a5", "access_clk"), ("ca0", "a0", "access_clk"), ("ca1", "a1", "access_clk"),
              ("wd3", "d3", "write_clk")]
-GATES = [("rise_clk", "clk", "open"), ("access_clk", "clk", "access"),
-         ("write_clk", "rise_clk", "wen"), ("read_clk", "rise_clk", "ren")]
-ENABLES = [("pre_b", "rise_clk"), ("wl_en", "access_clk"), ("wr_en", "write_clk"),
-           ("rd_en", "read_clk")]
-INPUTS = ["a0", "a1", "a2", "a3", "a4", "a5", "d3", "d_low", "open", "reset_n", "access", "wen",
-          "ren"]
+GATES = [("access_clk", "clk", "access"), ("write_clk", "clk", "wen"), ("read_clk", "clk", "ren")]
+ENABLES = [("wl_en", "access_clk"), ("wr_en", "write_clk"), ("rd_en", "read_clk")]
+INPUTS = ["a0", "a1", "a2", "a3", "a4", "a5", "d3", "d_low", "reset_n", "access", "wen", "ren"]
 
 # Accesses to the far cell: (operation, data). It starts at 0 and every other cell of the column
 # at 1, so the writes of 1 and then 0 meet victims holding 1.
@@ -60,7 +57,6 @@ def cycles():
 
 def waveforms():
     events = {name: [(0.0, "0")] for name in ["clk"] + INPUTS}
-    events["open"] = [(0.0, "{vdd}")]
     events["reset_n"] = [(0.0, "{vdd}")]
     address = [SELECT & 1, SELECT >> 1] + [(FAR_ROW >> bit) & 1 for bit in range(4)]
     data = 0
@@ -128,7 +124,7 @@ def deck():
              f"+ {bls}\n+ {wwla}\n+ {wwlb}\n+ sn0 sn1 sn2 sn3\n+ {GROUP_LINES}\n"
              "+ precharge wr_int vdd vdd 0 clads_columns\n")
     text += "Xsense sn0 sn1 sn2 sn3 precharge rd_en capture_n q0 q1 q2 q3 vdd vdd 0 clads_sense\n"
-    text += (f"Xtiming wr_en rd_en pre_b en_d ref write stop capture_n wgo precharge\n+ {REPLICA_LINES} "
+    text += (f"Xtiming wr_en rd_en en_d ref write stop capture_n wgo precharge\n+ {REPLICA_LINES} "
              "vdd vdd 0 clads_timing\n")
     text += (f"Xwires {PREDECODE_LINES} en_d ref_n hold\n"
              f"+ {GROUP_LINES}\n+ precharge wr_int {REPLICA_LINES} ref write stop capture_n wgo\n"

@@ -78,7 +78,8 @@ def test_read_bench_covers_every_data_history():
     histories = {(before[bit], after[bit]) for before, after in zip(words, words[1:])
                  for bit in range(4)}
     assert histories == {(0, 0), (0, 1), (1, 0), (1, 1)}
-    timed = [read for read in plan["reads"] if read["row"] != 0]
+    mixed_rows = [generator.split_word(word)[0] for word in generator.MIXED_READ_WORDS]
+    timed = [read for read in plan["reads"] if read["row"] not in [0] + mixed_rows]
     assert all(read["row"] in (15, 11) and read["column"] == 3 for read in timed)
 
 
@@ -121,11 +122,41 @@ def test_read_energy_moves_every_q_pin_in_its_second_window():
 def test_read_energy_figure_is_the_larger_window():
     generator = load(ROOT / "tb" / "gen_decks.py")
     text, _ = generator.read_bench()
-    assert ".meas tran energy_pj param='max(energy_static_pj,energy_moving_pj)'" in text
+    assert (".meas tran energy_pj param='max(max(energy_static_pj,energy_moving_pj),"
+            "energy_mixed_pj)'") in text
+    assert ".meas tran energy_mixed_pj param='-1e12*(mixed_charge-writes_charge)*vdd/2'" in text
     cycles, _, _, windows = generator.read_cycles()
     for name, (begin, end) in windows.items():
         assert f".meas tran {name}_charge integ i(VDD) from={begin:.1f}n to={end:.1f}n" in text
-    assert windows["static"][1] <= windows["moving"][0]
+    assert windows["static"][1] <= windows["moving"][0] <= windows["writes"][0]
+    assert windows["writes"][1] <= windows["mixed"][0]
+
+
+def test_mixed_energy_adds_reads_to_the_same_writes():
+    generator = load(ROOT / "tb" / "gen_decks.py")
+    writes, before_writes, state = read_window(generator, "writes")
+    mixed, before_mixed, _ = read_window(generator, "mixed")
+    # the same two writes, each window after a cycle of its own kind
+    assert [(cycle.op, cycle.word, cycle.data) for cycle in writes] == [
+        ("write", 21, (1, 1, 1, 1)), ("write", 41, (1, 1, 1, 1))]
+    assert [(cycle.op, cycle.word, cycle.data) for cycle in mixed if cycle.op == "write"] == [
+        (cycle.op, cycle.word, cycle.data) for cycle in writes]
+    assert [cycle.op for cycle in mixed] == ["write", "read"] * 2
+    assert before_writes[-1].op == "write" and before_mixed[-1].op == "read"
+    # both words hold 0000 when each window starts
+    for before in (before_writes, before_mixed):
+        for word in generator.WRITE_WORDS:
+            data = [cycle.data for cycle in before if cycle.op == "write" and cycle.word == word]
+            assert (data or [generator.word_data(state, word)])[-1] == (0, 0, 0, 0)
+    # written rows hold 1 outside the written word, read rows are all 0 in other groups
+    for word in generator.WRITE_WORDS:
+        row, column = generator.split_word(word)
+        assert all(state[row][p] == 1 for p in range(16) if p % 4 != column)
+    for cycle in mixed:
+        if cycle.op == "read":
+            row, column = generator.split_word(cycle.word)
+            assert state[row] == [0] * 16 and column != generator.split_word(21)[1]
+    assert len({generator.split_word(c.word)[1] for c in mixed if c.op == "read"}) == 2
 
 
 def test_split_deck_taps_every_block_once():
@@ -135,6 +166,8 @@ def test_split_deck_taps_every_block_once():
     for block in generator.SPLIT_BLOCKS:
         assert text.count(f".meas tran {block}_pj ") == 1
         assert text.count(f".meas tran {block}_moving_pj ") == 1
+        assert text.count(f".meas tran {block}_mixed_pj ") == 1
+    assert "(q_vtap_seq_mixed-q_vtap_seq_writes)" in text
     assert "vdd_seq VSS clads_seq" in text and "Vtap_seq VDD vdd_seq 0" in text
     instances = [line for line in text.splitlines() if line.startswith(("+", "X"))]
     for line in instances:
@@ -146,3 +179,16 @@ def test_split_deck_taps_every_block_once():
 def test_slice_matches_its_generator():
     generator = load(ROOT / "tb" / "gen_slice.py")
     assert (ROOT / "tb" / "slice.sp").read_text() == generator.deck()
+
+
+def test_column_bench_reads_another_group_before_its_last_write():
+    generator = load(ROOT / "tb" / "gen_decks.py")
+    cycles, _ = generator.column_cycles(between=9)
+    accesses = [cycle for cycle in cycles if cycle.op in ("read", "write")]
+    ops = [(cycle.op, generator.split_word(cycle.word)[1], cycle.data) for cycle in accesses]
+    # a write of 1 in column 0, a read through column select 1, then a write of 0 in column 0
+    assert ops[2:5] == [("write", 0, (1, 1, 1, 1)), ("read", 1, None), ("write", 0, (0, 0, 0, 0))]
+    # the slow-clock case keeps the writes back to back
+    slow, _ = generator.column_cycles(high=1000.0, low=5.0, count=2)
+    assert [cycle.op for cycle in slow if cycle.op != "sleep"] == ["idle", "write", "write", "read",
+                                                                   "idle"]

@@ -5,7 +5,6 @@ module clads_core_model (
   input  logic [3:0] RA_N,
   input  logic [1:0] CA,
   input  logic [3:0] WD,
-  input  logic       PRE_B,
   input  logic       WL_EN,
   input  logic       WR_EN,
   input  logic       RD_EN,
@@ -110,8 +109,6 @@ module clads_core_model (
           flag("WR_EN and RD_EN both high");
         if (!is_write && !is_read)
           flag("WL_EN without WR_EN or RD_EN");
-        if (PRE_B !== 1'b1)
-          flag("access during precharge");
         write_active = is_write;
         read_active = is_read;
         #(address_ns - 0.1);
@@ -128,7 +125,7 @@ module clads_core_model (
           if (clamped) begin
             if (!$isunknown(address))
               memory[address] = 4'bxxxx;
-          end else if (WL_EN !== 1'b1 || WR_EN !== 1'b1 || PRE_B !== 1'b1 || SLP !== 1'b0) begin
+          end else if (WL_EN !== 1'b1 || WR_EN !== 1'b1 || SLP !== 1'b0) begin
             flag("write cut short");
             if (!$isunknown(address))
               memory[address] = 4'bxxxx;
@@ -149,7 +146,7 @@ module clads_core_model (
           #(read_ns - address_ns);
           if (clamped) begin
             Q = 4'bxxxx;
-          end else if (WL_EN !== 1'b1 || RD_EN !== 1'b1 || PRE_B !== 1'b1 || SLP !== 1'b0) begin
+          end else if (WL_EN !== 1'b1 || RD_EN !== 1'b1 || SLP !== 1'b0) begin
             flag("read cut short");
             Q = 4'bxxxx;
           end else if (address !== {RA, CA}) begin
@@ -182,21 +179,11 @@ module clads_core_model (
       flag("WL_EN fell during a read");
   end
 
-  always @(posedge PRE_B) begin
-    if (PRE_B === 1'b1 && SLP !== 1'b0)
-      flag("PRE_B high in sleep");
-  end
-
-  always @(negedge PRE_B) begin
-    if (write_active || read_active)
-      flag("precharge during an access");
-  end
-
   always @(posedge SLP) begin
     if (write_active || read_active)
       flag("sleep entered during an access");
     #0.05;
-    if (SLP === 1'b1 && (WL_EN !== 1'b0 || WR_EN !== 1'b0 || RD_EN !== 1'b0 || PRE_B !== 1'b0))
+    if (SLP === 1'b1 && (WL_EN !== 1'b0 || WR_EN !== 1'b0 || RD_EN !== 1'b0))
       flag("enable high in sleep");
   end
 

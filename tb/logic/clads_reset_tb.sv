@@ -11,23 +11,23 @@ module clads_reset_tb;
   logic [RUNS-1:0] CLK, REN, WEN, SLEEP;
   logic [5:0] A [RUNS];
   logic [3:0] D [RUNS];
-  wire  [19:0] outputs [RUNS];
-  logic [19:0] unknown [RUNS];
+  wire  [18:0] outputs [RUNS];
+  logic [18:0] unknown [RUNS];
   integer reset_unknowns = 0;
   integer failures = 0;
 
   for (genvar run = 0; run < RUNS; run++) begin : power_up
     wire [3:0] RA, RA_N, WD;
     wire [1:0] CA;
-    wire PRE_B, WL_EN, WR_EN, RD_EN, SLP, READY;
+    wire WL_EN, WR_EN, RD_EN, SLP, READY;
 
     clads_seq dut (
       .CLK(CLK[run]), .A(A[run]), .D(D[run]), .REN(REN[run]), .WEN(WEN[run]),
-      .SLEEP(SLEEP[run]), .RA(RA), .RA_N(RA_N), .CA(CA), .WD(WD), .PRE_B(PRE_B),
+      .SLEEP(SLEEP[run]), .RA(RA), .RA_N(RA_N), .CA(CA), .WD(WD),
       .WL_EN(WL_EN), .WR_EN(WR_EN), .RD_EN(RD_EN), .SLP(SLP), .READY(READY)
     );
 
-    assign outputs[run] = {RA, RA_N, CA, WD, PRE_B, WL_EN, WR_EN, RD_EN, SLP, READY};
+    assign outputs[run] = {RA, RA_N, CA, WD, WL_EN, WR_EN, RD_EN, SLP, READY};
 
     // CLOCK
     initial begin
@@ -77,18 +77,18 @@ module clads_reset_tb;
     end
   end
 
-  function automatic logic [19:0] unknown_bits(input logic [19:0] value);
-    for (int bit_index = 0; bit_index < 20; bit_index++)
+  function automatic logic [18:0] unknown_bits(input logic [18:0] value);
+    for (int bit_index = 0; bit_index < 19; bit_index++)
       unknown_bits[bit_index] = $isunknown(value[bit_index]);
   endfunction
 
   initial begin
     #2000.0;
     for (int run = 0; run < RUNS; run++) begin
-      for (int bit_index = 0; bit_index < 20; bit_index++)
+      for (int bit_index = 0; bit_index < 19; bit_index++)
         reset_unknowns = reset_unknowns + unknown[run][bit_index];
       if (unknown[run] != 0)
-        $display("RESET ERROR in run %0d: unknown outputs %b (RA RA_N CA WD PRE_B WL_EN WR_EN RD_EN SLP READY)",
+        $display("RESET ERROR in run %0d: unknown outputs %b (RA RA_N CA WD WL_EN WR_EN RD_EN SLP READY)",
                  run, unknown[run]);
     end
     $display("RESULT failures=%0d unknowns=%0d", failures, reset_unknowns);

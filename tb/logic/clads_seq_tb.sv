@@ -12,16 +12,16 @@ module clads_seq_tb;
 
   wire [3:0] RA, RA_N, WD, Q;
   wire [1:0] CA;
-  wire       PRE_B, WL_EN, WR_EN, RD_EN, SLP, READY, VOK;
+  wire       WL_EN, WR_EN, RD_EN, SLP, READY, VOK;
 
   clads_seq dut (
     .CLK(CLK), .A(A), .D(D), .REN(REN), .WEN(WEN), .SLEEP(SLEEP),
-    .RA(RA), .RA_N(RA_N), .CA(CA), .WD(WD), .PRE_B(PRE_B), .WL_EN(WL_EN), .WR_EN(WR_EN),
+    .RA(RA), .RA_N(RA_N), .CA(CA), .WD(WD), .WL_EN(WL_EN), .WR_EN(WR_EN),
     .RD_EN(RD_EN), .SLP(SLP), .READY(READY)
   );
 
   clads_core_model core (
-    .RA(RA), .RA_N(RA_N), .CA(CA), .WD(WD), .PRE_B(PRE_B), .WL_EN(WL_EN), .WR_EN(WR_EN),
+    .RA(RA), .RA_N(RA_N), .CA(CA), .WD(WD), .WL_EN(WL_EN), .WR_EN(WR_EN),
     .RD_EN(RD_EN), .SLP(SLP), .Q(Q), .VOK(VOK)
   );
 
@@ -101,8 +101,6 @@ module clads_seq_tb;
         fail($sformatf("WR_EN %b in the high phase", WR_EN));
       if (RD_EN !== expect_read)
         fail($sformatf("RD_EN %b in the high phase", RD_EN));
-      if (PRE_B !== expected_open)
-        fail($sformatf("PRE_B %b in the high phase, expected %b", PRE_B, expected_open));
       if (SLP !== expected_slp)
         fail($sformatf("SLP %b in the high phase, expected %b", SLP, expected_slp));
     end
@@ -140,7 +138,7 @@ module clads_seq_tb;
     end
 
     #0.3;
-    if (checking && (WL_EN !== 1'b0 || WR_EN !== 1'b0 || RD_EN !== 1'b0 || PRE_B !== 1'b0))
+    if (checking && (WL_EN !== 1'b0 || WR_EN !== 1'b0 || RD_EN !== 1'b0))
       fail("enable high in the low phase");
     if (checking && SLP !== expected_slp)
       fail($sformatf("SLP %b in the low phase, expected %b", SLP, expected_slp));

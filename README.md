@@ -17,7 +17,7 @@ The cell and its write assist follow Sinha and Islam, "Low-power half-select fre
  | clads_seq (rtl/clads_seq.sv, synthesised to sg13g2_stdcell)           |
  | input registers, clock gates, sleep handshake                         |
  +--+---------------+------------------+--------------------------+------+
-    | RA, RA_N, CA, | WL_EN WR_EN RD_EN PRE_B                      | SLP
+    | RA, RA_N, CA, | WL_EN WR_EN RD_EN                            | SLP
     | WD            |                                              |
  +--v---------------v------------------v--------------------------v------+
  | clads_core                                                            |
@@ -34,8 +34,8 @@ The cell and its write assist follow Sinha and Islam, "Low-power half-select fre
 ```
 
 The macro is static. Every access ends by itself: a replica of the read path ends the read's
-word line and clocks the output latches once, and a write runs a refresh of every X node, then a
-timed pulse on WWLA or WWLB and the BL pull-down. A slower clock, a longer high phase or a clock
+word line and clocks the output latches once, and a write runs a refresh of the X nodes in its
+column group, then a timed pulse on WWLA or WWLB and the BL pull-down. A slower clock, a longer high phase or a clock
 stopped in either phase changes no data and no output.
 
 ## Pins
