@@ -152,7 +152,7 @@ Read
    the output latch once, so Q changes at most once per read and only to the read data. Only the
    four BLs of the selected column group are precharged, with the sense nodes, in a window that
    opens with the row enable and closes as the read row's VVSS falls; the other twelve BLs stay
-   where the last read left them. The latch node is the Q pin itself, held between reads by a
+   where the last access left them. The latch node is the Q pin itself, held between reads by a
    clocked feedback inverter.
 
 Write
@@ -251,7 +251,7 @@ Operating conditions and corners
      - 125 C
      - typical
 
-Unless a row names another run, every figure below comes from the clean-clone CI run of 4f88757
+Unless a row names another run, every figure below comes from the clean-clone CI run of baa66e8
 (``.ci/run``, which runs ``signoff run signoff/clads.toml``), with ngspice 45 and the kit's
 sg13_lv models. "Extracted" means the drawn array's C-only extraction (Magic) with the
 periphery on its schematic, estimated wire loads for its long lines (clads_wires) and the
@@ -277,12 +277,12 @@ Timing characteristics
    * - read access, CLK at 50% to the last Q at 50% (read.access_ns), ns
      - 4.0 at ss
      - 2.16
-     - 3.66
-     - 3.55
+     - 3.63
+     - 3.54
      - 1.51
      - 2.83
      - 1.85
-     - extracted, CI of 4f88757
+     - extracted, CI of baa66e8
    * - write time, addressed WL rise in the pulse to the flipped node within 10% of its rail
        (write.time_ns), ns
      - 1.5
@@ -295,39 +295,39 @@ Timing characteristics
      - extracted
    * - addressed WL low ahead of the CLK fall, 4.5 ns high phase (write.phase_left_ns), ns
      -
-     - 1.49
-     - 0.023
+     - 1.57
+     - 0.005
      - not run
-     - 2.05
+     - 2.15
      - 0.94
-     - 1.61
+     - 1.74
      - extracted
    * - gap between refresh and write word lines (write.ref_gap_ns), ns
      - 0.1
-     - 0.25
-     - 0.28
+     - 0.24
+     - 0.30
      - not run
      - 0.22
-     - 0.23
-     - 0.26
+     - 0.25
+     - 0.27
      - extracted
    * - wake, SLEEP at 50% to the last Q at 50%, latest legal release (wake.release_ns), ns
      - 10
-     - 7.96
-     - 9.37
-     - 9.32
-     - 7.34
-     - 8.62
-     - 7.69
+     - 7.97
+     - 9.41
+     - 9.34
+     - 7.35
+     - 8.63
+     - 7.70
      - extracted
    * - VOK ahead of the first rising edge after release (wake.vok_margin_ns), ns
      - 1.0
-     - 4.09
-     - 3.14
-     - 3.14
+     - 4.10
+     - 3.15
+     - 3.16
      - 4.57
-     - 3.83
-     - 4.18
+     - 3.84
+     - 4.20
      - extracted
    * - VDDP when VOK releases the clamps (wake.vddp_release_pct), % of VDD
      - 85
@@ -344,7 +344,7 @@ Timing characteristics
      - 89.80 to 92.03
      - 90.14 to 92.48
      - not run
-     - 88.93 to 91.05
+     - 88.93 to 91.03
      - 89.94 to 92.28
      - 89.30 to 91.45
      - schematic power block
@@ -411,19 +411,19 @@ turnaround and the write pulse leave at ss.
      - source
    * - worst setup or hold slack, slow library (flow.slack_slow_ns)
      - 0
-     - 0.0707 ns (setup 0.1026, hold 0.0707)
-     - routed, CI of 4f88757
+     - 0.0694 ns (setup 0.1426, hold 0.0694)
+     - routed, CI of baa66e8
    * - worst setup or hold slack, fast library (flow.slack_fast_ns)
      - 0
-     - 0.1403 ns (setup 0.2255, hold 0.1403)
-     - routed, CI of 4f88757
+     - 0.1332 ns (setup 0.2405, hold 0.1332)
+     - routed, CI of baa66e8
    * - violations after detailed routing (flow.route_violations)
      - 0
      - 0
-     - routed, CI of 4f88757
+     - routed, CI of baa66e8
 
-The routed sequencer holds 71 cells (1,145 um2) on a 60.5 um by 64.3 um core. It is a view for
-timing: the flow buffers every port and drops the five output buffers of the synthesised
+The routed sequencer holds 71 cells (1,125 um2) on a 60.5 um by 64.3 um core. It is a view for
+timing: the flow buffers every port and drops the four output buffers of the synthesised
 netlist, which the macro benches simulate as it is.
 
 Power characteristics
@@ -446,42 +446,52 @@ Power characteristics
        change, rows 0 and 15 all 0, no Q pin moving, sequencer included
        (read.energy_static_pj), pJ
      - 2 at tt
-     - 1.922
-     - 1.50
-     - 1.53
-     - 2.75
-     - 1.53
-     - 2.48
-     - extracted, CI of 4f88757
+     - 1.853
+     - 1.45
+     - 1.47
+     - 2.63
+     - 1.47
+     - 2.38
+     - extracted, CI of baa66e8
    * - read energy, the same two reads after 1111 is written into word 63, every Q pin moving
        (read.energy_moving_pj), pJ
      - 2 at tt
-     - 1.958
+     - 1.885
+     - 1.47
+     - 1.50
+     - 2.68
+     - 1.50
+     - 2.43
+     - extracted, CI of baa66e8
+   * - read energy between writes, what a read of an all-0 row after each of two writes adds to
+       the same writes back to back (read.energy_mixed_pj), pJ
+     - 2 at tt
+     - 1.965
      - 1.52
      - 1.56
-     - 2.80
+     - 2.79
      - 1.55
-     - 2.52
-     - extracted, CI of 4f88757
+     - 2.55
+     - extracted, CI of baa66e8
    * - write energy, macro supply over two writes of the far word that flip all four bits
        (1111 over 0000, then 0000), sequencer included (write.energy_pj), pJ
      -
-     - 4.13
-     - 3.12
+     - 3.88
+     - 2.94
      - not run
-     - 5.72
-     - 3.20
-     - 5.34
+     - 5.38
+     - 3.01
+     - 5.02
      - extracted
    * - sleep current, whole macro with CLK running at 100 MHz, mean over 50 to 100 ns of a
        run that starts in sleep (sleep.current_ua), uA
      - 25 at ff
-     - 4.85
-     - 4.35
+     - 6.14
+     - 5.31
      - not run
-     - 14.24
-     - 4.40
-     - 7.83
+     - 16.14
+     - 5.27
+     - 9.08
      - extracted
    * - VDDP in sleep, same interval (sleep.vddp_v), mV
      - 100
@@ -495,13 +505,13 @@ Power characteristics
 
 The specification holds read energy at tt only. The read bench reads words 0 and 63 in turn, so
 the address toggles, first with rows 0 and 15 all 0, where no Q pin moves, then with 1111
-written into word 63, so every Q pin moves on every read. read.energy_pj is the larger of the
-two, and both meet the 2 pJ limit at tt. Counted with the charge that a read leaves for the next
-write, the limit is missed (failing): a read of word 0 right after a write took 1.972 pJ at tt,
-and the write after it 0.221 pJ more than a write after a read of 1111 (4.794 against 4.572 pJ),
-2.194 pJ in all (extracted; ``signoff sim`` at tt of the read bench with a write, a read of
-word 47, a write, a read of word 0 and a write added, on a copy of 166c069, the circuit of
-4f88757, not kept; design notes).
+written into word 63, so every Q pin moves on every read. It then writes 1111 over 0000 into
+words 21 and 41 (rows 5 and 10, which hold 1 elsewhere), once back to back and once with a read
+of an all-0 row (words 12 and 51) after each write, and counts what the reads add to the writes.
+A read discharges the precharged BLs of every column group through its row's cells that hold 0,
+and the next write's refresh charges them again, so that count includes the recharge that a read
+leaves to the write. read.energy_pj is the largest of the three figures, and each meets the 2 pJ
+limit at tt.
 
 Reliability
 -----------
@@ -523,58 +533,59 @@ Reliability
      - 10
      - 4.65 (1)
      - not measured
-     - 5.48
      - not measured
-     - 5.35
-     - extracted
-   * - column half-select, writes of 1 and 0 back to back in one column
-       (column.half_select_pct), %
-     - 10
+     - not measured
      - 5.55
-     - 4.93
-     - 5.84
-     - 5.08
-     - 5.68
      - extracted
-   * - the same with a 1 us clock-high phase (slowclk.half_select_pct), %
+   * - column half-select, writes of 1 and 0 in one column, a read through another column
+       select before the last write (column.half_select_pct), %
+     - 10
+     - 5.46
+     - 4.71
+     - 5.86
+     - 4.85
+     - 5.72
+     - extracted
+   * - writes of 1 and 0 back to back in one column with a 1 us clock-high phase
+       (slowclk.half_select_pct), %
      - 10
      - not run
      - not run
-     - 5.78
+     - 5.66
      - not run
      - not run
      - extracted
    * - excursion over sleep, wake and a write on the first edge (retention.half_select_pct), %
      - 10
-     - 5.36
-     - 4.71
-     - 5.52
-     - 4.98
-     - 5.44
+     - 5.14
+     - 4.39
+     - 5.47
+     - 4.73
+     - 5.51
      - extracted
    * - VDDP in sleep before the release, retention bench (retention.vddp_asleep_v), mV
      -
      - 1.72
-     - 3.07
+     - 1.71
+     - 3.05
      - 2.02
      - 2.54
-     - 2.06
-     - extracted
+     - 2.05
    * - slice write time, mean + 3 sigma of 30 samples (slice.write_time_ns), ns
      - 1.5
      - 0.44
      - 0.70
      - 0.34
-     - 0.55
+     - 0.56
      - 0.41
      - schematic cells, extracted line loads
    * - slice replica margin over the real sense output, mean - 3 sigma of 30 samples
        (slice.replica_margin_ns), ns
      - 0
-     - 0.38
-     - 0.54
-     - 0.29
-     - 0.36
+     - 0.39
+     - 0.59
+     - 0.30
+     - 0.44
      - 0.37
      - schematic cells, extracted line loads
    * - write noise margin with the assist applied, mean - 3 sigma of 50 samples
@@ -600,7 +611,7 @@ No run showed a wrong bit. The following count 0 at every corner they ran:
 - the retention bench, all 256 storage nodes after sleep and wake, and the reads after it
 - the slice, in all 150 samples
 
-The ff and fs patterns read back 256 of 256 bits and flipped all 256 cells.
+The fs pattern read back 256 of 256 bits and flipped all 256 cells.
 
 The mismatch runs use fixed seeds. The slice is one column of 16 cells with its precharge,
 write pull-down, WWLA/WWLB drivers, mux, sense bit, output latch and replica path, its
@@ -637,7 +648,7 @@ capture pulse, so the per-bit read error is the Gaussian tail of the cell curren
 requirement, with the sigma from 64 fixed-seed mismatch samples of cell current and sense trip.
 
 The model bench fits the model at each corner from its own block runs and runs the transistor
-read of the macro at the same corner. Figures of the clean-clone CI run of 4f88757:
+read of the macro at the same corner. Figures of the clean-clone CI run of baa66e8:
 
 .. list-table::
    :header-rows: 1
@@ -652,28 +663,28 @@ read of the macro at the same corner. Figures of the clean-clone CI run of 4f887
      - source
    * - model read access (model.access_ns), ns
      - 2.15
-     - 3.60
+     - 2.16
+     - 3.61
      - 3.52
      - 1.54
-     - 2.83
+     - 2.84
      - 1.89
-     - model
    * - of which periphery, CLK to the replica VVSS at 20% (t_periphery_ns), ns
      - 1.11
-     - 1.81
+     - 1.12
+     - 1.82
      - 1.82
      - 0.81
-     - 1.37
+     - 1.38
      - 1.01
-     - model
    * - of which worst real column through the trip (t_bitline_ns), ns
+     - 0.21
      - 0.21
      - 0.44
      - 0.37
      - 0.13
      - 0.38
      - 0.16
-     - model
    * - cell read current (icell_ua), uA
      - 68.6
      - 37.4
@@ -700,34 +711,34 @@ read of the macro at the same corner. Figures of the clean-clone CI run of 4f887
      - extracted array and block run
    * - transistor read access (model.transistor_access_ns), ns
      - 2.16
-     - 3.58
+     - 2.17
+     - 3.60
      - 3.53
      - 1.55
-     - 2.82
+     - 2.83
      - 1.90
-     - extracted
    * - model against the transistors (model.access_error_pct), %, limit 15
      - 0.57
-     - 0.66
-     - 0.41
-     - 0.86
-     - 0.48
-     - 0.73
-     - model bench
+     - 0.59
+     - 0.06
+     - 0.24
+     - 0.46
+     - 0.36
+     - 0.35
    * - per-bit read error at the corner's supply, log10
      - -101.5
+     - -101.5
      - -42.4
-     - -69.4
-     - -193.0
+     - -69.3
+     - -192.8
      - -43.6
      - -182.3
-     - model
 
 The model agrees with the transistor read within 15% at every corner, as the specification
 requires. At ss 125 C the per-bit read error stays below 1e-6 down to 0.70 V, the lowest supply
 that the block runs cover, so the lowest supply with an error below 1e-6 is at
 most 0.70 V against the 0.9 V stretch row. The cold corners cross 1e-6 inside the covered range,
-at 0.746 V (ss -40 C) and 0.739 V (sf -40 C) (model bench, CI of 4f88757).
+at 0.746 V (ss -40 C) and 0.738 V (sf -40 C) (model bench, CI of baa66e8).
 
 The records below come from ``make records`` (tb/model/records.py), which runs the model bench
 through ``signoff sim`` at the five corners and at ss 27 C, ss 125 C, tt -40 C and tt 125 C,
@@ -753,19 +764,16 @@ Not met or not shown
 
 - Function over the full pattern at every corner: not shown. ngspice 45 stops the pattern runs
   on the extracted array with "timestep too small" after a Newton iterate turns into NaN on a
-  long step. ss stops at 1,183.1 ns (52nd read), sf at 912.4 ns (25th read), tt pattern 0 at
-  731.8 ns (7th read) and tt pattern 1 at 691.8 ns (3rd read). ff and fs run through, with
-  256 of 256 bits. tt pattern 0 read back 256 of 256 bits in ``signoff sim`` of
+  long step. ss stops at 913.0 ns (25th read), sf at 952.5 ns (29th read), ff at 1,101.3 ns
+  (44th read), tt pattern 0 at 821.6 ns (16th read) and tt pattern 1 at 841.6 ns (18th read).
+  fs runs through, with 256 of 256 bits. tt pattern 0 read back 256 of 256 bits in ``signoff sim`` of
   fa4cc25 (KLU, and again with trtol = 3) and on Sparse 1.3 on 7f37381, which also stopped tt
   pattern 1 at 741.7 ns and ss at 17.3 ns. The stop follows the step history and not a state of
   the circuit (design notes, "Pattern runs stopping: a Newton iterate that turns into NaN").
-- Half-select excursion over the full pattern at ss, sf and tt: not measured, for the same
+- Half-select excursion over the full pattern at ss, sf, tt and ff: not measured, for the same
   reason. The column, write, slow-clock and retention benches cover half-selected cells at
   every corner.
-- Read access stretch row at ss: 3.66 ns against 3.0 ns.
-- Read energy with the charge a read leaves for the next write: 2.194 pJ at tt against 2 pJ
-  (failing; a read of word 0 after a write, 1.972 pJ, and 0.221 pJ more on the next write's
-  refresh, which recharges the BLs that the read discharged). No row holds it yet.
+- Read access stretch row at ss: 3.63 ns against 3.0 ns.
 - Sleep current and retention at ss 125 C and at the crossings: not run.
 - Model Vmin at ss 125 C: bounded, not found. The per-bit read error is below 1e-6 at 0.70 V,
   the lowest supply that the model's block runs cover.

@@ -823,8 +823,10 @@ Read energy with reads between writes
    and WR_EN come one gate earlier. The smaller VVSS pull-down saved 10 fJ on the reads alone
    and 5 fJ between writes for 12 to 16 ps of access at ss, and was not kept.
 
-   Kept: 1.853, 1.885 and 1.965 pJ at tt, 35 fJ inside the limit on the mixed traffic and
-   115 fJ with every Q pin moving. Two margins moved without a row to hold them. The sleep
+   Kept: 1.853, 1.885 and 1.965 pJ at tt, the same in the CI run of baa66e8, 35 fJ inside the
+   limit on the mixed traffic and 115 fJ with every Q pin moving. The CI run took 104.8 minutes
+   against 79.1 for b4df235, since the read bench runs 250 ns instead of 140 ns (80 against 37
+   core-minutes) and the pattern runs read further before they stop. Two margins moved without a row to hold them. The sleep
    current at ff is 16.1 uA (14.2 uA), since two more clock gates see CLK in sleep. With the 4.5
    ns minimum high phase the addressed WL of a write is down only 0.005 ns before the clock falls
    at ss (0.023 ns before, write bench). The refresh now starts 0.2 ns earlier, but the replica

@@ -405,7 +405,7 @@ A bench of the power block under the kit's mismatch models found the fault below
      - ``vok`` rows, 30 seeds, five corners: met (CI of 4f88757).
    * - G2
      - serious
-     - Reads moving every Q pin took 2.035 pJ at tt.
-     - VVSS pull-down sized for four currents, smaller group precharge gates.
-     - ``read_energy_moving``; read.energy_pj the larger traffic: 1.958 pJ at tt (CI of
-       4f88757).
+     - Reads moving every Q pin took 2.035 pJ, reads between writes 2.128 pJ (tt).
+     - VVSS pull-down for four currents, group-only precharge also in refresh, clock gates on
+       CLK.
+     - ``read_energy_moving`` 1.885 pJ, ``read_energy_mixed`` 1.965 pJ (CI of baa66e8).

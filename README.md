@@ -83,38 +83,35 @@ periphery on its schematic and estimated wire loads for the periphery's long lin
 (clads_wires), through the macro pins with the synthesised sequencer in the run. The slice
 bench uses the schematic cells with the extracted line loads. The sign-off's table calls these
 rows "met on the schematic" because the periphery has no layout yet. Figures come from ngspice 45
-with the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run of 4f88757
-(`.ci/run`, empty HOME, exit 0 in 133.8 minutes: pytest 146 passed, clads SIGNOFF OPEN with 40
-of 44 spec items passed and every failing item on the pending list, clads_array SIGNOFF PASS),
-unless a row names another run. The clean-clone CI run of b4df235, with the same circuits and
-benches, gave the same verdicts and every figure of the tables below to the digit printed, and the
-same pattern stops, in 79.1 minutes on a faster machine; the run of 4f88757 took longer than the
-120 minutes that CI is given.
+with the kit's sg13_lv models, from the `signoff run` of the clean-clone CI run of baa66e8
+(`.ci/run`, empty HOME, exit 0 in 104.8 minutes: pytest 148 passed, clads SIGNOFF OPEN with 41
+of 45 spec items passed and every failing item on the pending list, the planted faults 3 of 3,
+clads_array SIGNOFF PASS), unless a row names another run.
 
 Corners: tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 125 C, sf 1.08 V -40 C, fs 1.32 V 125 C.
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not shown in CI: pattern 0 stops at 731.8 ns (the 7th read) and pattern 1 at 691.8 ns (the 3rd read) with "timestep too small" (pending, design notes); pattern 0 read back 256 of 256 on fa4cc25 (`signoff sim`, KLU, and again with trtol = 3) | extracted, CI of 4f88757 |
-| function at every corner, pattern 0 | 256 of 256 | 256 at ff and fs; ss stops at 1,183.1 ns (52nd read), sf at 912.4 ns (25th read) (pending) | extracted, CI of 4f88757 |
-| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.48% at ff, 5.35% at fs; not measured where the run stops | extracted, CI of 4f88757 |
-| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.66 ns at ss -40 C, 3.55 ns at ss 125 C (stretch missed); 2.83 sf, 2.16 tt, 1.85 fs, 1.51 ff | extracted, CI of 4f88757 |
-| write time, the addressed WL's rise in the write pulse to the flipped node within 10% of its rail, 4.5 ns high phase | at most 1.5 ns | 0.72 ns (ss), 0.56 (sf), 0.46 (tt), 0.42 (fs), 0.35 (ff) | extracted, CI of 4f88757 |
-| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of 4f88757 |
-| sleep release to first correct read data, released 0.3 ns before the falling edge | at most 10 ns | 9.37 ns (ss), 9.32 at ss 125 C; 8.62 sf, 7.96 tt, 7.69 fs, 7.34 ff | extracted, CI of 4f88757 |
-| sleep current, whole macro, CLK running, mean over 50 to 100 ns of a run that starts in sleep | at most 25 uA | 14.2 uA (ff); 7.8 fs, 4.9 tt, 4.4 sf, 4.4 ss | extracted, CI of 4f88757 |
-| read energy, a read of word 63 and one of word 0 with rows 0 and 15 all 0, so no Q pin moves, sequencer included | at most 2 pJ | 1.922 pJ at tt (met); 1.50 ss, 1.53 ss 125 C, 1.53 sf, 2.48 fs, 2.75 ff | extracted, CI of 4f88757 |
-| read energy, the same two reads after 1111 is written into word 63, so every Q pin moves (read.energy_pj is the larger) | at most 2 pJ | 1.958 pJ at tt (met); 1.52 ss, 1.56 ss 125 C, 1.55 sf, 2.52 fs, 2.80 ff | extracted, CI of 4f88757 |
-| read energy with the charge a read leaves for the next write: a read of word 0 right after a write, plus what the following write's refresh pays over a write after a read of 1111 | at most 2 pJ | 2.194 pJ at tt (missed, pending): 1.972 pJ for the read and 0.221 pJ on the write | extracted, `signoff sim` at tt of the read bench with that traffic added, on a copy of 166c069 (the circuit of 4f88757), not kept |
-| model read access against the transistor read, each corner | at most 15% | 0.57% tt, 0.66% ss, 0.41% ss 125 C, 0.48% sf, 0.73% fs, 0.86% ff | model bench: model fitted to block runs, transistor read on the extracted array; CI of 4f88757 |
-| lowest supply with a per-bit read error below 1e-6, ss 125 C (stretch) | at most 0.9 V | 0.70 V, the lowest supply the model covers (error 4e-70 at 1.08 V); the cold corners cross at 0.746 V (ss) and 0.739 V (sf) | model, CI of 4f88757 |
-| sequencer after the stock OpenROAD flow: worst setup or hold slack at the slow and fast libraries with a 5% derate, violations after routing | at least 0, 0, 0 | 0.0707 ns (slow, hold), 0.1403 ns (fast, hold), 0 | routed sequencer (OpenROAD, OpenSTA on its RC extraction), CI of 4f88757 |
-| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 (2,400 release cases) | RTL, CI of 4f88757 |
+| function, typical: bits read back, pattern 0 and 1 | 256 of 256 | not shown in CI: pattern 0 stops at 821.6 ns (the 16th read) and pattern 1 at 841.6 ns (the 18th read) with "timestep too small" (pending, design notes); pattern 0 read back 256 of 256 on fa4cc25 (`signoff sim`, KLU, and again with trtol = 3) | extracted, CI of baa66e8 |
+| function at every corner, pattern 0 | 256 of 256 | 256 at fs; ss stops at 913.0 ns (25th read), sf at 952.5 ns (29th read) and ff at 1,101.3 ns (44th read) (pending) | extracted, CI of baa66e8 |
+| half-selected storage-node excursion, full pattern | at most 10% of VDD | 5.55% at fs; not measured where the run stops | extracted, CI of baa66e8 |
+| read access, clock to valid data | at most 4.0 ns (stretch 3.0) | 3.63 ns at ss -40 C, 3.54 ns at ss 125 C (stretch missed); 2.83 sf, 2.16 tt, 1.85 fs, 1.51 ff | extracted, CI of baa66e8 |
+| write time, the addressed WL's rise in the write pulse to the flipped node within 10% of its rail, 4.5 ns high phase | at most 1.5 ns | 0.72 ns (ss), 0.56 (sf), 0.46 (tt), 0.42 (fs), 0.35 (ff) | extracted, CI of baa66e8 |
+| write margin, mean - 3 sigma, 50 fixed-seed samples | at least 100 mV | 495 mV (ss) | schematic cell, CI of baa66e8 |
+| sleep release to first correct read data, released 0.3 ns before the falling edge | at most 10 ns | 9.41 ns (ss), 9.34 at ss 125 C; 8.63 sf, 7.97 tt, 7.70 fs, 7.35 ff | extracted, CI of baa66e8 |
+| sleep current, whole macro, CLK running, mean over 50 to 100 ns of a run that starts in sleep | at most 25 uA | 16.1 uA (ff); 9.1 fs, 6.1 tt, 5.3 sf, 5.3 ss | extracted, CI of baa66e8 |
+| read energy, a read of word 63 and one of word 0 with rows 0 and 15 all 0, so no Q pin moves, sequencer included | at most 2 pJ | 1.853 pJ at tt (met); 1.45 ss, 1.47 ss 125 C, 1.47 sf, 2.38 fs, 2.63 ff | extracted, CI of baa66e8 |
+| read energy, the same two reads after 1111 is written into word 63, so every Q pin moves | at most 2 pJ | 1.885 pJ at tt (met); 1.47 ss, 1.50 ss 125 C, 1.50 sf, 2.43 fs, 2.68 ff | extracted, CI of baa66e8 |
+| read energy between writes: what a read of an all-0 row (words 12 and 51) after each of two writes (1111 over 0000 into words 21 and 41) adds to the same writes back to back, the refresh's recharge of the lines that the read discharged included (read.energy_pj is the largest of the three) | at most 2 pJ | 1.965 pJ at tt (met); 1.52 ss, 1.56 ss 125 C, 1.55 sf, 2.55 fs, 2.79 ff | extracted, CI of baa66e8 |
+| model read access against the transistor read, each corner | at most 15% | 0.59% tt, 0.06% ss, 0.24% ss 125 C, 0.36% sf, 0.35% fs, 0.46% ff | model bench: model fitted to block runs, transistor read on the extracted array; CI of baa66e8 |
+| lowest supply with a per-bit read error below 1e-6, ss 125 C (stretch) | at most 0.9 V | 0.70 V, the lowest supply the model covers (error 5e-70 at 1.08 V); the cold corners cross at 0.746 V (ss) and 0.738 V (sf) | model, CI of baa66e8 |
+| sequencer after the stock OpenROAD flow: worst setup or hold slack at the slow and fast libraries with a 5% derate, violations after routing | at least 0, 0, 0 | 0.0694 ns (slow, hold), 0.1332 ns (fast, hold), 0 | routed sequencer (OpenROAD, OpenSTA on its RC extraction), CI of baa66e8 |
+| sequencer bench and reset test (Icarus) | 0 failures, 0 unknowns | 0 and 0 (2,400 release cases) | RTL, CI of baa66e8 |
 
 Every WL rises for the X refresh at the start of a write and falls when the refresh ends; the
 addressed WL rises again with WWLA or WWLB, and the write time is counted from that rise. With
-the 4.5 ns minimum high phase the addressed WL is down 0.023 ns before the clock falls at ss,
-0.94 ns at sf and 1.49 ns at tt (write bench, write.phase_left_ns). Wake is given from the latest
+the 4.5 ns minimum high phase the addressed WL is down 0.005 ns before the clock falls at ss,
+0.94 ns at sf and 1.57 ns at tt (write bench, write.phase_left_ns). Wake is given from the latest
 legal release, 0.3 ns before the falling edge that precedes the read edge. A release as early
 as 0.2 ns after the previous falling edge waits for the same edge, 9.5 ns later, so wake from
 the earliest legal release is about 18.9 ns at ss (the same run plus 9.5 ns).
@@ -123,21 +120,21 @@ The project's own rows:
 
 | row | bound | figure | source, run |
 |---|---|---|---|
-| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of 4f88757 |
-| write energy, two writes of the far word that flip all four bits, sequencer included | | 4.13 pJ a write at tt; 3.12 ss, 3.20 sf, 5.34 fs, 5.72 ff | extracted, CI of 4f88757 |
-| gap between refresh and write word lines | at least 0.1 ns | 0.22 ns worst (ff) | extracted, CI of 4f88757 |
-| column half-select, writes of 1 and 0 back to back | at most 10% | 5.84% worst (ff), no wrong bit at any corner | extracted, CI of 4f88757 |
-| the column case with a 1 us clock-high phase | at most 10%, 0 errors | 5.78%, 0 (ff) | extracted, CI of 4f88757 |
-| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, CI of 4f88757 |
-| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 3.14 ns (ss, and ss 125 C) and 97.91% worst (ff; 97.77% at ss 125 C) | extracted, CI of 4f88757 |
-| VOK detector under mismatch, 30 fixed seeds at each corner: samples whose VOK never rises, trip point with VDDP forced from 80% to 100% of VDD, SLP to VOK, block current awake | 0, 85% to 95% of VDD, 4.0 ns, 2 uA | 0; 88.93% (ff) to 92.48% (ss), sigma 0.54% to 0.61%; 2.38 ns (ss); 0.62 uA (ff) | schematic power block with the array's line loads, CI of 4f88757 |
-| storage cells lost, wrong reads after wake, excursion with a write on the first edge | 0, 0, 10% | 0, 0, 5.52% worst (ff) | extracted, CI of 4f88757 |
-| slice, 30 fixed-seed samples at each corner: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; write time 0.70 ns (ss), 0.55 (sf), 0.44 (tt), 0.41 (fs), 0.34 (ff); replica margin 0.29 ns (ff), 0.36 (sf), 0.37 (fs), 0.38 (tt), 0.54 (ss) | schematic cells, extracted line loads; CI of 4f88757 |
-| read access budget, CLK to valid data with 0.3 ns kept for the drawn periphery's lines, ss at both temperatures | at most 3.7 ns | 3.66 ns at -40 C, 3.55 ns at 125 C | extracted, CI of 4f88757 |
+| wrong bits after write w, read w, write w+4, read w+1 | 0 | 0 at every corner | extracted, CI of baa66e8 |
+| write energy, two writes of the far word that flip all four bits, sequencer included | | 3.88 pJ a write at tt; 2.94 ss, 3.01 sf, 5.02 fs, 5.38 ff | extracted, CI of baa66e8 |
+| gap between refresh and write word lines | at least 0.1 ns | 0.22 ns worst (ff) | extracted, CI of baa66e8 |
+| column half-select, writes of 1 and 0 in one column with a read through another column select before the last write | at most 10% | 5.86% worst (ff), no wrong bit at any corner | extracted, CI of baa66e8 |
+| writes of 1 and 0 back to back in one column with a 1 us clock-high phase | at most 10%, 0 errors | 5.66%, 0 (ff) | extracted, CI of baa66e8 |
+| wrong bits and glitches in the read bench | 0 | 0 and 0 at every corner and both ss temperatures | extracted, CI of baa66e8 |
+| VOK ahead of the first read edge, VDDP at clamp release | at least 1 ns, 85% | 3.15 ns (ss; 3.16 ns at ss 125 C) and 97.91% worst (ff; 97.77% at ss 125 C) | extracted, CI of baa66e8 |
+| VOK detector under mismatch, 30 fixed seeds at each corner: samples whose VOK never rises, trip point with VDDP forced from 80% to 100% of VDD, SLP to VOK, block current awake | 0, 85% to 95% of VDD, 4.0 ns, 2 uA | 0; 88.93% (ff) to 92.48% (ss), sigma 0.54% to 0.61%; 2.38 ns (ss); 0.62 uA (ff) | schematic power block with the array's line loads, CI of baa66e8 |
+| storage cells lost, wrong reads after wake, excursion with a write on the first edge | 0, 0, 10% | 0, 0, 5.51% worst (fs) | extracted, CI of baa66e8 |
+| slice, 30 fixed-seed samples at each corner: errors, write time mean + 3 sigma, replica margin mean - 3 sigma | 0, 1.5 ns, 0 | 0 errors; write time 0.70 ns (ss), 0.56 (sf), 0.44 (tt), 0.41 (fs), 0.34 (ff); replica margin 0.30 ns (ff), 0.37 (fs), 0.39 (tt), 0.44 (sf), 0.59 (ss) | schematic cells, extracted line loads; CI of baa66e8 |
+| read access budget, CLK to valid data with 0.3 ns kept for the drawn periphery's lines, ss at both temperatures | at most 3.7 ns | 3.63 ns at -40 C, 3.54 ns at 125 C | extracted, CI of baa66e8 |
 
 The drawn array (signoff/clads_array.toml): zero DRC errors, LVS match, and a far-cell write
 time of 0.22 ns (ff) to 0.49 ns (ss) against 1.5 ns on its extraction alone, timed from the WL's
-rise in its write pulse (CI of 4f88757, SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array
+rise in its write pulse (CI of baa66e8, SIGNOFF PASS). The cell is 3.0 um by 4.9 um, the array
 48.0 um by 78.4 um (4,320 um2 with its ring), and layout/rules.py finds every N+ area within
 2.9 um of a substrate tie. The extracted lines are at most: BL 15.6 fF, WL 18.9 fF, VVSS
 12.9 fF, WWLA 21.8 fF, WWLB 19.6 fF.
@@ -163,26 +160,28 @@ the wake bench at the two crossings added since were run alone on the present de
 the read-energy changes to the row, column and timing blocks (`signoff sim`, a version not kept),
 and each was met.
 
-Run times (CI of b4df235, the circuits and benches of 4f88757, eight runs sharing the machine and
-nothing else on it, a machine where a slice sample takes 33 s of CPU alone): the pattern runs took
-38.1 and 37.1 minutes to the stops of tt pattern 0 and 1, 46.9 to the sf stop, 59.0 to the ss
-stop, and 57.5 (fs) and 58.3 (ff) to read back all 256 bits. The spec runs held the eight cores
-for 73.0 minutes (about 580 core-minutes: pattern 297, slice 94, model 53, read 37, write 26,
-retention 25, column 19, wake 11, vok 8, sleep 6), the planted faults took 5.9 minutes after them
-(the replica fault's read runs at ss), and the whole CI run 79.1 minutes, inside the 120 that CI
-is given and over the specification's 30-minute aim. The same work took 133.8 minutes in the CI
-run of 4f88757 on a slower machine (the pattern runs 502 core-minutes, the slice samples 163),
-over the 120 minutes.
+Run times (CI of baa66e8, eight runs sharing the machine, with a ninth ngspice run, a
+diagnostic copy of the split deck, beside them for the first 20 minutes): the pattern runs took 49.5 and 49.8
+minutes to the stops of tt pattern 0 and 1, 57.1 to the ss stop, 58.9 to the sf stop and 59.7
+to the ff stop, and 68.2 (fs) to read back all 256 bits. The spec runs held the eight cores for
+92.0 minutes (about 735 core-minutes: pattern 343, slice 118, read 80, model 72, retention 32,
+write 27, column 27, wake 13, vok 10, sleep 9), the planted faults took 12.5 minutes after them
+(the replica fault's read runs at ss, on two cores), and the whole CI run 104.8 minutes, inside
+the 120 that CI is given and over the specification's 30-minute aim. The CI run of b4df235, the
+circuits and benches before baa66e8, took 79.1 minutes on this kind of machine (about 580
+core-minutes). The read bench now runs 250 ns instead of 140 ns, and the vok bench, whose
+circuit did not change, took 9.6 core-minutes against 8 in that run.
 
-`signoff run --release` on b4df235, the commit that CI ran, both configurations side by side on a
-clean clone with nothing else on the machine:
+The last `signoff run --release` was made on b4df235, before the read-energy changes of
+baa66e8 (its circuits and benches are those of 4f88757), both configurations side by side on a
+clean clone with nothing else on the machine. It was not repeated on the present circuit.
 
 | configuration | last line | time |
 |---|---|---|
 | signoff/clads_array.toml | `SIGNOFF PASS clads_array: 6 passed; not applicable: lef, rebuilt, goals` | 2.3 minutes |
 | signoff/clads.toml | `SIGNOFF FAIL clads (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | 87.7 minutes |
 
-The release run of the macro failed on the four spec items that the pending list holds open, the
+That release run of the macro failed on the four spec items that the pending list holds open, the
 pattern rows that the ngspice stop leaves without a value (40 of 44 passed, the planted faults 3
 of 3), with every value the same as in the CI run of b4df235.
 
