@@ -319,11 +319,11 @@ def read_cycles():
     cycles.append(Cycle("write", WRITE_WORDS[1], zeros))
     writes = len(cycles)
     cycles += [Cycle("write", word, ones) for word in WRITE_WORDS]
-    for data in (zeros, ones):
-        if data == ones:
-            mixed = len(cycles)
-        for word, read in zip(WRITE_WORDS, MIXED_READ_WORDS):
-            cycles += [Cycle("write", word, data), Cycle("read", read)]
+    for word, read in zip(WRITE_WORDS, MIXED_READ_WORDS):
+        cycles += [Cycle("write", word, zeros), Cycle("read", read)]
+    mixed = len(cycles)
+    for word, read in zip(WRITE_WORDS, MIXED_READ_WORDS):
+        cycles += [Cycle("write", word, ones), Cycle("read", read)]
     cycles.append(Cycle("idle"))
 
     # Energy over the reads after the first of each alternation, each of which finds the other
