@@ -844,6 +844,17 @@ Read energy with reads between writes
    with a read after every write stopped at ff with "timestep too small" 1.2 ns after a read
    edge, the ngspice stop of the pattern runs.
 
+Model bench without a kit cell
+   With the read and write clock gates on CLK, synthesis maps the read enable to sg13g2_nor2_1
+   in place of sg13g2_nor2b_1. The model bench lists the kit cells that its decks include, so
+   its periphery decks stopped with "unknown subckt" at tt (``signoff sim``). The list now names
+   sg13g2_nor2_1, and the bench met its rows at tt before the change went in.
+
+Planted logic fault no longer applying
+   The same change moved and rewrote lines next to the read enable, so the planted logic fault's
+   patch no longer applied to the sequencer RTL. The patch was typed out again against the new
+   lines, with the same slip, and the logic bench on the patched copy gave 25,719 failures.
+
 Open points
 -----------
 

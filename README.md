@@ -172,18 +172,18 @@ circuits and benches before baa66e8, took 79.1 minutes on this kind of machine (
 core-minutes). The read bench now runs 250 ns instead of 140 ns, and the vok bench, whose
 circuit did not change, took 9.6 core-minutes against 8 in that run.
 
-The last `signoff run --release` was made on b4df235, before the read-energy changes of
-baa66e8 (its circuits and benches are those of 4f88757), both configurations side by side on a
-clean clone with nothing else on the machine. It was not repeated on the present circuit.
+`signoff run --release` on baa66e8, the commit that CI ran, was made for the array alone, on the
+clean clone of that CI run with nothing else on the machine:
 
 | configuration | last line | time |
 |---|---|---|
-| signoff/clads_array.toml | `SIGNOFF PASS clads_array: 6 passed; not applicable: lef, rebuilt, goals` | 2.3 minutes |
-| signoff/clads.toml | `SIGNOFF FAIL clads (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | 87.7 minutes |
+| signoff/clads_array.toml | `SIGNOFF PASS clads_array: 6 passed; not applicable: lef, rebuilt, goals` | 1.8 minutes |
+| signoff/clads.toml | not run on baa66e8: its spec runs took 92 minutes in CI, more than was left | |
 
-That release run of the macro failed on the four spec items that the pending list holds open, the
-pattern rows that the ngspice stop leaves without a value (40 of 44 passed, the planted faults 3
-of 3), with every value the same as in the CI run of b4df235.
+The last release run of the macro, on b4df235 (the circuits and benches of 4f88757), ended with
+`SIGNOFF FAIL clads (not signed off): 2 passed; failed: spec; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals` in 87.7 minutes, failing only on the four pattern rows that the
+pending list holds open (40 of 44 spec items passed, the planted faults 3 of 3).
 
 Rows not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
